@@ -1,0 +1,126 @@
+* xo_buffer block bench
+
+.include ../xo26/xo_buffer.spice
+
+.param amp=0.4
+.param vstart={vdd}
+
+* supply, held at vdd except in the power-up run
+vdd vdd 0 pwl(0 {vstart} 10u {vdd})
+vss vss 0 0
+
+* crystal node: 440 ohm source impedance and the core's 14 pF
+vsig src 0 dc 0.4 sin(0.4 {amp} 26meg) ac 1
+rsrc src xi 440
+cxi xi 0 14p
+vprobe xi xin 0
+
+xdut xin clk vdd vss xo_buffer
+cload clk 0 200f
+
+.control
+set wr_singlescale
+let period = 1/26e6
+let points = 1000
+let first = 10*points
+let cycles = 40
+let last = (10+cycles)*points - 1
+
+* input admittance at the operating point
+* the feedback resistor around a lagging inverter looks inductive, so cin_ff can come out negative
+save v(xi) i(vprobe)
+ac lin 1 26meg 26meg
+let admittance = i(vprobe)/v(xi)
+let cin_ff = 1e15*imag(admittance)/(2*pi*26e6)
+let rin_kohm = 1e-3/real(admittance)
+print cin_ff rin_kohm
+destroy all
+
+* duty and supply current against amplitude
+foreach tag 70 150 400 600
+  alterparam amp = {$tag}m
+  reset
+  save v(clk) v(vdd) i(vdd)
+  tran 38.46p 1.9231u 0 192.3p
+  linearize v(clk) v(vdd) i(vdd)
+  let half = mean(v(vdd))/2
+  let clock = v(clk)
+  let window = clock[first,last]
+  let high = window gt half
+  let duty = 100*mean(high)
+  echo "duty_{$tag}_pct = $&duty"
+  if $tag = 400
+    let supply = -i(vdd)
+    let idd_ua = 1e6*mean(supply[first,last])
+    print idd_ua
+  end
+  if $tag = 70
+    let missing = 0
+    let cycle = 0
+    while cycle < cycles
+      let start = first + cycle*points
+      let piece = clock[start,start+points-1]
+      if vecmax(piece) < 1.8*half
+        let missing = missing + 1
+      else
+        if vecmin(piece) > 0.2*half
+          let missing = missing + 1
+        end
+      end
+      let cycle = cycle + 1
+    end
+    let pulses_missing = missing
+    print pulses_missing
+  end
+  destroy all
+end
+
+* power-up from a 10 us ramp with a 400 mV sine present
+* settling is counted from the end of the ramp, over whole cycles, against the mean of the last ten
+alterparam vstart = 0
+alterparam amp = 400m
+reset
+save v(clk) v(xdut.gate) v(vdd)
+tran 0.3846n 40u 0 192.3p
+linearize v(clk) v(xdut.gate) v(vdd)
+let points = 100
+let total = 1040
+let ramp = 260
+let clock = v(clk)
+let bias = v(xdut.gate)
+let half = v(vdd)[total*points-1]/2
+let final = mean(bias[(total-10)*points,total*points-1])
+let bias_late = ramp
+let clock_late = ramp
+let cycle = 0
+while cycle < total
+  let start = cycle*points
+  let stop = start + points - 1
+  if abs(mean(bias[start,stop]) - final) > 5m
+    let bias_late = cycle + 1
+  end
+  let piece = clock[start,stop]
+  let duty = 100*mean(piece gt half)
+  if vecmax(piece) < 1.8*half
+    let clock_late = cycle + 1
+  end
+  if vecmin(piece) > 0.2*half
+    let clock_late = cycle + 1
+  end
+  if abs(duty - 50) > 5
+    let clock_late = cycle + 1
+  end
+  let cycle = cycle + 1
+end
+if bias_late < ramp
+  let bias_late = ramp
+end
+if clock_late < ramp
+  let clock_late = ramp
+end
+let bias_settle_us = 1e6*(bias_late - ramp)*period
+let clk_settle_us = 1e6*(clock_late - ramp)*period
+print bias_settle_us clk_settle_us
+.endc
+
+.end

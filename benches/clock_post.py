@@ -1,0 +1,56 @@
+"""Post script of the clock bench: reads $SIGNOFF_DIR/clock.txt.
+
+Prints xi_rate_share (XI envelope rate over R1/(2*L1), negative for decay)
+and xi_peak_mv; while the oscillation is sustained (decay slower than 5 %
+of R1/(2*L1)) also f_err_ppm against the crystal at 8 pF and duty_pct of
+CLK at vdd/2.
+"""
+
+import os
+import sys
+
+import xomeasure as xm
+
+SUSTAIN_SHARE = -0.05  # envelope rate share above which the oscillation counts as sustained
+PEAK_CYCLES = 10       # last cycles averaged for xi_peak_mv
+
+
+def env_float(name, default=None):
+    value = os.environ.get(name)
+    if value is None:
+        if default is None:
+            raise xm.MeasureError(f"environment variable {name} is not set")
+        return default
+    try:
+        return float(value)
+    except ValueError:
+        raise xm.MeasureError(f"environment variable {name}={value!r} is not a number")
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise xm.MeasureError("environment variable SIGNOFF_DIR is not set")
+    vdd = env_float("SIGNOFF_VDD")
+    r1 = env_float("CLOCK_R1", xm.R1)
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "clock.txt")
+    d = xm.read_wrdata(path, ["time", "v(xi)", "v(clk)"])
+    t = d["time"]
+
+    times, amps = xm.envelope(t, d["v(xi)"])
+    share = xm.envelope_rate(times, amps) / xm.dead_rate(r1)
+    print(f"xi_rate_share = {share:.4f}")
+    print(f"xi_peak_mv = {1e3 * amps[-PEAK_CYCLES:].mean():.2f}")
+    if share <= SUSTAIN_SHARE:
+        print(f"not sustained: XI envelope decays at {-100 * share:.1f} % of R1/(2*L1), "
+              "no frequency or duty reported")
+        return
+    f = xm.frequency(t, d["v(clk)"], vdd / 2)
+    print(f"f_err_ppm = {1e6 * (f / xm.load_freq() - 1):.3f}")
+    print(f"duty_pct = {xm.duty_cycle(t, d['v(clk)'], vdd / 2):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except xm.MeasureError as e:
+        sys.exit(f"clock_post: {e}")

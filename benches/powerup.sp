@@ -1,0 +1,28 @@
+powerup: bias start-up of xo26 from a 10 us supply ramp
+.include ../xo26/xo26.spice
+.include crystal.spice
+
+* supply ramp and pins
+vdd vdd 0 pwl(0 0 10u {vdd})
+iref iref 0 10u
+rref iref 0 10meg
+vtm tmdrive 0 0
+rtm tmdrive tm 1k
+xdut vdd 0 xi xo iref tm clk xo26
+cclk clk 0 200f
+
+* motional arm damped to 2 kohm, above the peak negative resistance, so nothing can grow
+xcrystal xi xo crystal r1=2k i0=0
+xboard xi xo 0 board
+
+.tran 2n 260u 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xi) v(xo) v(xdut.xbuffer.gate)
+run
+let bufin = v(xdut.xbuffer.gate)
+wrdata powerup.txt v(xi) v(xo) bufin
+.endc
+.end

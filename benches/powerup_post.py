@@ -1,0 +1,37 @@
+"""Post script of the powerup bench: reads $SIGNOFF_DIR/powerup.txt.
+
+Prints settle_us: microseconds from the end of the supply ramp
+(env POWERUP_RAMP_END, s, default 10e-6) until the cycle means of XI, XO
+and the buffer input stay within 5 mV of their final values, and which
+node settled last.
+"""
+
+import os
+import sys
+
+import xomeasure as xm
+
+NODES = ["v(xi)", "v(xo)", "bufin"]
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise xm.MeasureError("environment variable SIGNOFF_DIR is not set")
+    value = os.environ.get("POWERUP_RAMP_END", "10e-6")
+    try:
+        ramp_end = float(value)
+    except ValueError:
+        raise xm.MeasureError(f"POWERUP_RAMP_END={value!r} is not a number")
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "powerup.txt")
+    d = xm.read_wrdata(path, ["time"] + NODES)
+    period = 1 / xm.load_freq()
+    ts, node = xm.worst_settle(d["time"], {n: d[n] for n in NODES}, period, t0=ramp_end)
+    print(f"settle_us = {1e6 * (ts - ramp_end):.3f}")
+    print(f"last to settle: {node}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except xm.MeasureError as e:
+        sys.exit(f"powerup_post: {e}")

@@ -1,0 +1,88 @@
+* xo_mirror: cascoded pmos bias mirror, start-up current and steal
+
+.subckt xo_mirror IREF TM VCTRL IB ILS IDB IOTA VDD VSS
+
+* reference master, low-voltage cascode
+xpm0 PA IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpc0 IREF VPC PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* cascode gate bias
+xpvc VPC VPC VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xnvc VPC NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* copy into the nmos bias master
+* left without a cascode so that the cascode bias can start: with vpc high and the
+* cascodes off this copy still feeds ng, which pulls vpc down
+xpm1 NG IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xnb NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* bias sinks for the other blocks
+xnls ILS NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xndb IDB NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xnota IOTA NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* core branch copy, diode and steal device
+xpm2 PB2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpc2 NC VPC PB2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xnst NC VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* core pmos master
+xncc PD2 NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xpc3 PD2 VPC PA2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xpm3 PA2 PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* core output units, three groups of ten
+xpua1 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua2 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua3 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua4 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua5 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua6 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua7 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua8 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua9 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpua10 GA PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub1 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub2 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub3 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub4 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub5 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub6 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub7 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub8 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub9 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpub10 GB PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc1 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc2 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc3 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc4 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc5 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc6 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc7 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc8 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc9 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xpuc10 GC PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* group cascodes, b and c cut in test mode
+xpca IB VPC GA VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=10 ad=58 as=58 pd=405.8 ps=405.8
+xpcb IB VPCT GB VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=10 ad=58 as=58 pd=405.8 ps=405.8
+xpcc IB VPCT GC VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=10 ad=58 as=58 pd=405.8 ps=405.8
+
+* test-mode switch
+xpinv TMB TM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xninv TMB TM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpass VPCT TMB VPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoff VPCT TMB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+cw_vpc VPC VSS 10f
+cw_vpct VPCT VSS 5f
+cw_ng NG VSS 10f
+cw_nc NC VSS 5f
+cw_pd2 PD2 VSS 20f
+cw_ga GA VSS 5f
+cw_gb GB VSS 5f
+cw_gc GC VSS 5f
+cw_ib IB VSS 10f
+.ends xo_mirror
