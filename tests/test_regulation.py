@@ -1,0 +1,114 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import regulation  # noqa: E402
+import xomeasure as xm  # noqa: E402
+
+
+def window(path, rate_share=0.0, balance_mv=0.0, amplitude=0.4, cycles=300, per_cycle=200):
+    """A regulation window with a known envelope rate, OTA balance and bias levels."""
+    frequency = xm.load_freq()
+    time = np.arange(cycles * per_cycle + 1) / (per_cycle * frequency)
+    envelope = amplitude * np.exp(rate_share * xm.dead_rate(regulation.R1) * time)
+    phase = 2 * np.pi * frequency * time
+    columns = {
+        "time": time,
+        "v(xi)": 0.33 + envelope * np.sin(phase),
+        "v(xo)": 0.95 - 1.5 * envelope * np.sin(phase),
+        "v(xdut.ils)": np.full_like(time, 0.33),
+        "v(xdut.vdet)": np.full_like(time, 0.35 + balance_mv / 1e3),
+        "v(xdut.vref)": np.full_like(time, 0.35),
+        "v(xdut.vctrl)": np.full_like(time, 0.87),
+        regulation.HOLD_NODE: np.full_like(time, 0.86),
+        "i(vdd)": np.full_like(time, -0.25e-3),
+    }
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15s}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="% .8e")
+    return path
+
+
+def test_flat_and_balanced(tmp_path):
+    figures = regulation.analyse(window(tmp_path / "w.txt", 0.0, 0.3))
+    assert figures["flat"] and figures["balanced"]
+    assert figures["xi_amplitude_mv"] == pytest.approx(400, abs=1)
+    assert figures["ota_balance_mv"] == pytest.approx(0.3, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["vds_crest_mv"] == pytest.approx(350, abs=2)
+    assert figures["xi_mean_v"] == pytest.approx(0.33, abs=2e-3)
+
+
+@pytest.mark.parametrize("share", [-0.5, 0.2, -0.08])
+def test_rate_share_and_sign(tmp_path, share):
+    figures = regulation.analyse(window(tmp_path / "w.txt", share, 0.0))
+    assert figures["xi_rate_share"] == pytest.approx(share, abs=0.01)
+    assert not figures["flat"]
+
+
+def test_dead_core_not_flat(tmp_path):
+    # a core with no gain decays at exactly the crystal's own rate
+    figures = regulation.analyse(window(tmp_path / "w.txt", -1.0, 0.0))
+    assert figures["xi_rate_share"] == pytest.approx(-1.0, abs=0.01)
+    assert not figures["flat"]
+
+
+@pytest.mark.parametrize("balance", [2.0, -2.0])
+def test_unbalanced_either_sign(tmp_path, balance):
+    figures = regulation.analyse(window(tmp_path / "w.txt", 0.0, balance))
+    assert figures["ota_balance_mv"] == pytest.approx(balance, abs=0.01)
+    assert figures["flat"] and not figures["balanced"]
+
+
+def test_report_withholds_peak(tmp_path, capsys):
+    figures = regulation.analyse(window(tmp_path / "w.txt", -0.2, 0.0))
+    regulation.report(figures, 3)
+    out = capsys.readouterr().out
+    assert "xi_peak_mv" not in out and "not regulated" in out
+
+
+def test_report_prints_peak(tmp_path, capsys):
+    figures = regulation.analyse(window(tmp_path / "w.txt", 0.0, 0.0))
+    regulation.report(figures, 1)
+    assert "xi_peak_mv = 400" in capsys.readouterr().out
+
+
+def test_short_window_fails(tmp_path):
+    with pytest.raises(xm.MeasureError):
+        regulation.analyse(window(tmp_path / "w.txt", cycles=100))
+
+
+@pytest.mark.parametrize("case", ["garbled.txt", "missing.txt", "good.txt"])
+def test_bad_input_fails(case):
+    # good.txt is a clock record, so it lacks the loop's columns
+    with pytest.raises(xm.MeasureError):
+        regulation.analyse(CASES / case)
+
+
+def test_next_preset_moves_towards_balance():
+    vctrl = np.linspace(0, 1.5, 151)
+    current = np.clip(300e-6 - 1e-3 * (vctrl - 0.5), 0, 300e-6)
+    run = {"xi_amplitude_mv": 400.0, "ota_balance_mv": 7.4, "vctrl_v": 0.6, "xi_rate_share": 0.0,
+           "motional": 1.0e-3, "xi_mean_v": 0.3, "xo_mean_v": 0.9, "ils_mean_v": 0.3}
+    preset = regulation.next_preset(run, (vctrl, current))
+    # 7.4 mV over a gain of 0.74 is 10 mV too high, so 390 mV needs 2.5 % less than 200 uA
+    assert preset["motional"] == pytest.approx(0.975e-3, rel=1e-3)
+    assert preset["hold"] == pytest.approx(0.605, abs=1e-3)
+    low = dict(run, ota_balance_mv=-7.4)
+    assert regulation.next_preset(low, (vctrl, current))["hold"] == pytest.approx(0.595, abs=1e-3)
+
+
+def test_next_preset_growing_needs_less_current():
+    vctrl = np.linspace(0, 1.5, 151)
+    current = np.clip(300e-6 - 1e-3 * (vctrl - 0.5), 0, 300e-6)
+    run = {"xi_amplitude_mv": 400.0, "ota_balance_mv": 0.0, "vctrl_v": 0.6, "xi_rate_share": 0.25,
+           "motional": 1.0e-3, "xi_mean_v": 0.3, "xo_mean_v": 0.9, "ils_mean_v": 0.3}
+    # 200 uA grows at a quarter of the dead rate, so 160 uA holds the amplitude
+    assert regulation.next_preset(run, (vctrl, current))["hold"] == pytest.approx(0.64, abs=1e-3)
