@@ -223,3 +223,53 @@ def worst_settle(t, nodes, period, t0=None, tol=5e-3):
     if worst is None:
         raise MeasureError("settling: no nodes given")
     return worst
+
+
+def full_swing_rises(t, x, low, high):
+    """Times where x rises through high after it was last below low (a Schmitt trigger).
+
+    A rise that starts between low and high, or before x was first
+    seen below low, is not counted.
+    """
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    state = np.full(len(x), -1)
+    state[x < low] = 0
+    state[x >= high] = 1
+    seen = np.where(state >= 0, np.arange(len(x)), 0)
+    seen = np.maximum.accumulate(seen)
+    held = np.where(state[seen] >= 0, state[seen], -1)
+    i = np.nonzero((held[:-1] == 0) & (held[1:] == 1))[0]
+    return t[i] + (high - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def missing_pulses(t, xi, clk, low, high):
+    """XI cycles without exactly one full-swing CLK pulse.
+
+    XI cycles run between rising crossings of XI's mean, as in envelope().
+    A CLK pulse is a rise through high after a stay below low. The cycle
+    boundaries are moved to half a cycle from the mean phase of the CLK
+    pulses, so a buffer delay or an inverted CLK cannot put an edge on a
+    boundary. Returns (missing, cycles judged).
+    """
+    t = np.asarray(t, float)
+    xi = np.asarray(xi, float)
+    r = crossings(t, xi, xi.mean(), "rise")
+    if len(r) < 3:
+        raise MeasureError(f"missing pulses: {max(len(r) - 1, 0)} whole XI cycles, need 2")
+    n = len(r) - 1
+    rises = full_swing_rises(t, clk, low, high)
+    rises = rises[(rises >= r[0]) & (rises <= r[-1])]
+    if len(rises) == 0:
+        return n, n
+    position = np.interp(rises, r, np.arange(len(r)))
+    angle = 2 * math.pi * (position % 1.0)
+    centre = (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * math.pi)) % 1.0
+    offset = centre - 0.5
+    first = 0 if offset >= 0 else 1
+    last = int(math.floor(n - 1 - offset + 1e-9))
+    if last < first:
+        raise MeasureError("missing pulses: no whole cycle between the shifted boundaries")
+    edges = np.arange(first, last + 2) + offset
+    counts, _ = np.histogram(position, bins=edges)
+    return int(np.count_nonzero(counts != 1)), len(counts)
