@@ -1,7 +1,6 @@
 noise: phase-noise floor estimate of xo26 from .noise at the start-up operating point
 .include ../xo26/xo26.spice
 .include crystal.spice
-.param amplitude=0.4
 
 * supplies and pins
 vdd vdd 0 {vdd}
@@ -14,8 +13,8 @@ cclk clk 0 200f
 xcrystal xi xo crystal r1=60
 xboard xi xo 0 board
 
-* ngspice has no periodic noise analysis; the floor is taken as S_v(xi) / A^2 at 1 MHz offset,
-* with A the regulated amplitude aimed at 400 mV
+* ngspice has no periodic noise analysis, so the floor is an estimate: S_v(xi) / A^2 at 1 mhz
+* offset, with A = 400 mv, the set point at tt
 .control
 noise v(xi) vtm lin 1 27meg 27meg
 setplot noise1

@@ -1,8 +1,4 @@
-"""Regulated amplitude of the whole macro on the crystal, on transistors.
-
-The amplitude loop is preset near its operating point and left to settle with the loop closed,
-and the last cycles of the run are judged: the envelope must be flat and the OTA balanced.
-"""
+"""Regulated amplitude of xo26 on the crystal, on transistors, with the amplitude loop closed."""
 
 import os
 import re
@@ -22,24 +18,39 @@ FLAT_SHARE = 0.05
 BALANCE_MV = 1.0
 R1 = 60.0
 
-# start-up guesses, refined by the loop itself during the settling part of the run
-AMPLITUDE_GUESS = 0.40
-VCTRL_GUESS = 0.85
+# presets near the typical operating point; the loop settles the rest within SETTLE_CYCLES
+AMPLITUDE_PRESET = 0.40
+HOLD_PRESET = 0.88
+MOTIONAL_PER_VOLT = 2.87e-3
 
-COLUMNS = ["time", "v(xi)", "v(xo)", "v(xdut.vdet)", "v(xdut.vref)", "v(xdut.vctrl)", "i(vdd)"]
+HOLD_NODE = "v(xdut.xota.hold)"
+COLUMNS = ["time", "v(xi)", "v(xo)", "v(xdut.ils)", "v(xdut.vdet)", "v(xdut.vref)",
+           "v(xdut.vctrl)", HOLD_NODE, "i(vdd)"]
+
+
+class SimulationError(Exception):
+    pass
 
 
 def top_level():
-    """The top-level subcircuit without its block includes, which the sign-off netlist replaces."""
     text = (ROOT / "xo26/xo26.spice").read_text()
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def deck(header, netlist, vdd, data):
+def ngspice(folder, name):
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted",
+                       done.stdout + done.stderr)
+    if done.returncode != 0 or failed:
+        raise SimulationError(f"ngspice failed, see {folder / name}.log")
+
+
+def loop_deck(header, netlist, vdd, data):
     period = 1 / xm.load_freq()
-    stop = (SETTLE_CYCLES + WINDOW_CYCLES) * period
+    step = period / POINTS_PER_CYCLE
     start = SETTLE_CYCLES * period
-    motional = AMPLITUDE_GUESS * 2 * np.pi * xm.load_freq() * 14e-12
+    stop = (SETTLE_CYCLES + WINDOW_CYCLES) * period
     return f"""regulation: xo26 on the crystal with the amplitude loop closed
 .include "{header}"
 .include "{netlist}"
@@ -53,11 +64,11 @@ vtm tmdrive 0 0
 rtm tmdrive tm 1k
 xdut vdd 0 xi xo iref tm clk xo26
 cclk clk 0 200f
-xcrystal xi xo crystal r1={R1} i0={motional:.4e}
+xcrystal xi xo crystal r1={R1} i0={MOTIONAL_PER_VOLT * AMPLITUDE_PRESET:.4e}
 xboard xi xo 0 board
 
-.ic v(xdut.vctrl)={VCTRL_GUESS}
-.tran {period / POINTS_PER_CYCLE:.4e} {stop:.6e} {start:.6e} {period / POINTS_PER_CYCLE:.4e}
+.ic v(xdut.vctrl)={HOLD_PRESET} {HOLD_NODE}={HOLD_PRESET}
+.tran {step:.4e} {stop:.6e} {start:.6e} {step:.4e}
 
 .control
 set wr_singlescale
@@ -70,24 +81,30 @@ wrdata {data} {' '.join(COLUMNS[1:])}
 """
 
 
-def analyse(path, vdd):
+def analyse(path):
     """Figures of the judged window, a dict of name to value."""
     data = xm.read_wrdata(path, COLUMNS)
     time = data["time"]
     times, amplitudes = xm.envelope(time, data["v(xi)"])
     if len(amplitudes) < WINDOW_CYCLES // 2:
         raise xm.MeasureError(f"{path}: {len(amplitudes)} whole cycles, the window holds {WINDOW_CYCLES}")
-    share = xm.envelope_rate(times, amplitudes) / xm.dead_rate(R1)
     span = time[-1] - time[0]
-    balance = np.trapezoid(data["v(xdut.vdet)"] - data["v(xdut.vref)"], time) / span
+
+    def mean(name):
+        return np.trapezoid(data[name], time) / span
+
+    share = xm.envelope_rate(times, amplitudes) / xm.dead_rate(R1)
     figures = {
         "xi_rate_share": share,
         "xi_amplitude_mv": 1e3 * amplitudes.mean(),
-        "ota_balance_mv": 1e3 * balance,
-        "vctrl_v": np.trapezoid(data["v(xdut.vctrl)"], time) / span,
-        "idd_ma": -1e3 * np.trapezoid(data["i(vdd)"], time) / span,
+        "ota_balance_mv": 1e3 * (mean("v(xdut.vdet)") - mean("v(xdut.vref)")),
+        "vctrl_v": mean("v(xdut.vctrl)"),
+        "hold_v": mean(HOLD_NODE),
+        "idd_ma": -1e3 * mean("i(vdd)"),
         "vds_crest_mv": 1e3 * data["v(xo)"].min(),
-        "xi_mean_v": np.trapezoid(data["v(xi)"], time) / span,
+        "xi_mean_v": mean("v(xi)"),
+        "xo_mean_v": mean("v(xo)"),
+        "ils_mean_v": mean("v(xdut.ils)"),
     }
     figures["flat"] = abs(share) <= FLAT_SHARE
     figures["balanced"] = abs(figures["ota_balance_mv"]) <= BALANCE_MV
@@ -95,34 +112,32 @@ def analyse(path, vdd):
 
 
 def report(figures):
-    for name in ("xi_rate_share", "xi_amplitude_mv", "ota_balance_mv", "vctrl_v", "idd_ma", "vds_crest_mv", "xi_mean_v"):
+    for name in ("xi_rate_share", "xi_amplitude_mv", "ota_balance_mv", "vctrl_v", "hold_v", "idd_ma",
+                 "vds_crest_mv", "xi_mean_v", "xo_mean_v", "ils_mean_v"):
         print(f"{name} = {figures[name]:.5g}")
     if figures["flat"] and figures["balanced"]:
         print(f"xi_peak_mv = {figures['xi_amplitude_mv']:.5g}")
-    else:
-        reasons = []
-        if not figures["flat"]:
-            reasons.append(f"envelope rate {figures['xi_rate_share']:+.3f} of R1/(2*L1), limit {FLAT_SHARE}")
-        if not figures["balanced"]:
-            reasons.append(f"OTA inputs {figures['ota_balance_mv']:+.2f} mV apart, limit {BALANCE_MV}")
-        print("not regulated: " + "; ".join(reasons))
+        return
+    reasons = []
+    if not figures["flat"]:
+        reasons.append(f"envelope rate {figures['xi_rate_share']:+.3f} of R1/(2*L1), limit {FLAT_SHARE}")
+    if not figures["balanced"]:
+        reasons.append(f"OTA inputs {figures['ota_balance_mv']:+.2f} mV apart, limit {BALANCE_MV}")
+    print("not regulated: " + "; ".join(reasons))
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     path = folder / "regulation.txt"
-    (folder / "regulation.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, path))
-    done = subprocess.run(["ngspice", "-b", "regulation.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "regulation.log").write_text(done.stdout + done.stderr)
-    failed = re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", done.stdout + done.stderr)
-    if done.returncode != 0 or failed:
-        sys.exit(f"regulation: ngspice failed, see {folder / 'regulation.log'}")
-    report(analyse(path, vdd))
+    deck = loop_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, path)
+    (folder / "regulation.sp").write_text(deck)
+    ngspice(folder, "regulation")
+    report(analyse(path))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (xm.MeasureError, KeyError) as error:
+    except (xm.MeasureError, SimulationError, KeyError, ValueError) as error:
         sys.exit(f"regulation: {error}")

@@ -69,14 +69,14 @@ def test_unbalanced_either_sign(tmp_path, balance):
 
 def test_report_withholds_peak(tmp_path, capsys):
     figures = regulation.analyse(window(tmp_path / "w.txt", -0.2, 0.0))
-    regulation.report(figures, 3)
+    regulation.report(figures)
     out = capsys.readouterr().out
     assert "xi_peak_mv" not in out and "not regulated" in out
 
 
 def test_report_prints_peak(tmp_path, capsys):
     figures = regulation.analyse(window(tmp_path / "w.txt", 0.0, 0.0))
-    regulation.report(figures, 1)
+    regulation.report(figures)
     assert "xi_peak_mv = 400" in capsys.readouterr().out
 
 
@@ -90,25 +90,3 @@ def test_bad_input_fails(case):
     # good.txt is a clock record, so it lacks the loop's columns
     with pytest.raises(xm.MeasureError):
         regulation.analyse(CASES / case)
-
-
-def test_next_preset_moves_towards_balance():
-    vctrl = np.linspace(0, 1.5, 151)
-    current = np.clip(300e-6 - 1e-3 * (vctrl - 0.5), 0, 300e-6)
-    run = {"xi_amplitude_mv": 400.0, "ota_balance_mv": 7.4, "vctrl_v": 0.6, "xi_rate_share": 0.0,
-           "motional": 1.0e-3, "xi_mean_v": 0.3, "xo_mean_v": 0.9, "ils_mean_v": 0.3}
-    preset = regulation.next_preset(run, (vctrl, current))
-    # 7.4 mV over a gain of 0.74 is 10 mV too high, so 390 mV needs 2.5 % less than 200 uA
-    assert preset["motional"] == pytest.approx(0.975e-3, rel=1e-3)
-    assert preset["hold"] == pytest.approx(0.605, abs=1e-3)
-    low = dict(run, ota_balance_mv=-7.4)
-    assert regulation.next_preset(low, (vctrl, current))["hold"] == pytest.approx(0.595, abs=1e-3)
-
-
-def test_next_preset_growing_needs_less_current():
-    vctrl = np.linspace(0, 1.5, 151)
-    current = np.clip(300e-6 - 1e-3 * (vctrl - 0.5), 0, 300e-6)
-    run = {"xi_amplitude_mv": 400.0, "ota_balance_mv": 0.0, "vctrl_v": 0.6, "xi_rate_share": 0.25,
-           "motional": 1.0e-3, "xi_mean_v": 0.3, "xo_mean_v": 0.9, "ils_mean_v": 0.3}
-    # 200 uA grows at a quarter of the dead rate, so 160 uA holds the amplitude
-    assert regulation.next_preset(run, (vctrl, current))["hold"] == pytest.approx(0.64, abs=1e-3)

@@ -1,37 +1,52 @@
-* xo26 amplitude loop ota and integrator
-
 .subckt xo_ota INP INN VCTRL IBIAS VDD VSS
 
-* bias diode, ten units at 1 uA each
+* bias diode, ten 1 ua units
 xmpb0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ gm/id 17
 xmpb1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 xmpb2 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 xmpb3 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 xmpb4 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 xmpb5 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 xmpb6 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 xmpb7 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 xmpb8 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 xmpb9 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ matched to xmpb0
 
-* tail, one unit, 1 uA
+* tail, one unit
 xmpt tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ $ gm/id 17, 1 ua keeps g_ota/c_int low
 
 * input pair, bodies on the tail
-xmp1 dio INP tail tail sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmp2 VCTRL INN tail tail sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* the pair width sets the tail voltage: wider gives the tail more headroom at slow_cold,
+* narrower gives vctrl more range at fast and hot corners on 1.62 v
+xmp1 dio INP tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=200.6 ps=200.6
++ $ gm/id 19
+xmp2 VCTRL INN tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=200.6 ps=200.6
++ $ matched to xmp1
 
 * mirror load
-xmn3 dio dio VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmn4 VCTRL dio VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmn3 dio dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
++ $ gm/id 8, narrow so that vgs sits near the regulated vctrl of 0.88 v, where the offset is least
+xmn4 VCTRL dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
++ $ matched to xmn3
 
-* loop zero
-xrz1 VCTRL z1 VSS sky130_fd_pr__res_high_po w=0.35 l=627
-xrz2 z1 z2 VSS sky130_fd_pr__res_high_po w=0.35 l=627
-xrz3 z2 z3 VSS sky130_fd_pr__res_high_po w=0.35 l=627
-xrz4 z3 hold VSS sky130_fd_pr__res_high_po w=0.35 l=627
+* loop zero, r_z times c_int 47 us at tt
+xrz1 VCTRL z1 VSS sky130_fd_pr__res_high_po w=0.35 l=585
+xrz2 z1 z2 VSS sky130_fd_pr__res_high_po w=0.35 l=585
+xrz3 z2 z3 VSS sky130_fd_pr__res_high_po w=0.35 l=585
+xrz4 z3 hold VSS sky130_fd_pr__res_high_po w=0.35 l=585
 
-* integrating capacitor
+* integrating capacitor, eight 2.5 pf tiles
 xci1 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci2 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci3 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
@@ -42,7 +57,7 @@ xci7 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci8 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 
 * estimated wire loads
-cw_tail tail VSS 2f
+cw_tail tail VSS 5f
 cw_dio dio VSS 2f
 cw_z1 z1 VSS 2f
 cw_z2 z2 VSS 2f
