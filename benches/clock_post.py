@@ -1,10 +1,4 @@
-"""Post script of the clock bench: reads $SIGNOFF_DIR/clock.txt.
-
-Prints xi_rate_share (XI envelope rate over R1/(2*L1), negative for decay)
-and xi_peak_mv; while the oscillation is sustained (decay slower than 5 %
-of R1/(2*L1)) also f_err_ppm against the crystal at 8 pF and duty_pct of
-CLK at vdd/2.
-"""
+"""f_err_ppm and duty_pct of the clock bench, from $SIGNOFF_DIR/clock.txt."""
 
 import os
 import sys

@@ -20,9 +20,11 @@ xboard xi xo 0 board
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xi) v(xo) v(xdut.xbuffer.gate)
+save v(xi) v(xo) v(xdut.xbuffer.gate) v(xdut.vctrl) v(xdut.vdet) v(xdut.vref) v(xdut.xmirror.vpc) v(xdut.xmirror.pd2)
 run
 let bufin = v(xdut.xbuffer.gate)
-wrdata powerup.txt v(xi) v(xo) bufin
+let vpc = v(xdut.xmirror.vpc)
+let pd2 = v(xdut.xmirror.pd2)
+wrdata powerup.txt v(xi) v(xo) bufin v(xdut.vctrl) v(xdut.vdet) v(xdut.vref) vpc pd2
 .endc
 .end

@@ -1,17 +1,11 @@
-"""Post script of the powerup bench: reads $SIGNOFF_DIR/powerup.txt.
-
-Prints settle_us: microseconds from the end of the supply ramp
-(env POWERUP_RAMP_END, s, default 10e-6) until the cycle means of XI, XO
-and the buffer input stay within 5 mV of their final values, and which
-node settled last.
-"""
+"""settle_us of the powerup bench, from $SIGNOFF_DIR/powerup.txt."""
 
 import os
 import sys
 
 import xomeasure as xm
 
-NODES = ["v(xi)", "v(xo)", "bufin"]
+NODES = ["v(xi)", "v(xo)", "bufin", "v(xdut.vctrl)", "v(xdut.vdet)", "v(xdut.vref)", "vpc", "pd2"]
 
 
 def main():

@@ -293,6 +293,9 @@ def powerup_record(tmp_path, taus, t_end=80e-6, ramp_end=10e-6):
     cols = {"time": t}
     for node, (final, tau) in taus.items():
         cols[node] = final + 0.3 * np.exp(-after / tau) - 0.3 * (t < ramp_end)
+    # bias nodes that the case does not name sit still from the end of the ramp
+    for node in ("v(xdut.vctrl)", "v(xdut.vdet)", "v(xdut.vref)", "vpc", "pd2"):
+        cols.setdefault(node, 0.5 * (t >= ramp_end))
     cols["v(xi)"] = cols["v(xi)"] + ripple
     cols["v(xo)"] = cols["v(xo)"] - ripple
     write_wrdata(tmp_path / "powerup.txt", cols)
@@ -316,6 +319,15 @@ def test_powerup_post_ramp_end_env(tmp_path):
     want = 4e-6 * math.log(0.3 / 5e-3) * 1e6
     assert figures(run.stdout)["settle_us"] == pytest.approx(want, abs=0.1)
     assert "bufin" in run.stdout
+
+
+def test_powerup_post_bias_node_last(tmp_path):
+    taus = {"v(xi)": (0.8, 2e-6), "v(xo)": (0.8, 1e-6), "bufin": (0.9, 1e-6), "vpc": (0.4, 5e-6)}
+    powerup_record(tmp_path, taus)
+    run = run_post("powerup_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["settle_us"] == pytest.approx(5e-6 * math.log(0.3 / 5e-3) * 1e6, abs=0.1)
+    assert "vpc" in run.stdout
 
 
 def test_powerup_post_too_short(tmp_path):
