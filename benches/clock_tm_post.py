@@ -1,11 +1,4 @@
-"""Post script of the clock_tm bench: reads $SIGNOFF_DIR/clock_tm.txt.
-
-Prints tm_xi_peak_mv (mean XI amplitude over the window), tm_xi_rate_share
-(XI envelope rate over R1/(2*L1), positive while the preset sits below the
-self-limited level), tm_cycles (XI cycles judged) and tm_missing_pulses (XI
-cycles in which CLK does not make exactly one pulse from below 10 % to
-above 90 % of vdd).
-"""
+"""Test-mode clock figures of the clock_tm bench, from $SIGNOFF_DIR/clock_tm.txt."""
 
 import os
 import sys

@@ -1,5 +1,3 @@
-* crystal and board bench models
-
 * Butterworth-Van Dyke crystal, motional arm and C0
 * ikick holds the motional current at i0 through the operating point and lets go within 1 ns,
 * so a transient starts with that current in lm; i0 = 0 leaves the crystal at rest

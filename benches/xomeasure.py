@@ -1,17 +1,11 @@
-"""Waveform measurements for the xo26 benches (numpy only).
-
-Reads ngspice `wrdata` files (written with `set wr_singlescale` and
-`set wr_vecnames`) and measures crossings, frequency, duty cycle, the
-cycle-by-cycle envelope and its rate, and settling of cycle means.
-Every function raises MeasureError rather than return a made-up number.
-"""
+"""Waveform measurements of the xo26 benches, from ngspice wrdata files."""
 
 import math
 import os
 
 import numpy as np
 
-# crystal: Butterworth-Van Dyke constants of benches/crystal.spice
+# crystal, as in benches/crystal.spice
 L1 = 9.4e-3    # H
 C1 = 4e-15     # F
 C0 = 2e-12     # F

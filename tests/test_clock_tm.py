@@ -19,6 +19,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import xomeasure as xm  # noqa: E402
+from printed import figures  # noqa: E402
 
 FREQ = xm.load_freq()
 PERIOD = 1 / FREQ
@@ -84,15 +85,6 @@ def case_records():
 def write_cases(folder):
     for name, cols in case_records().items():
         write_record(folder / name, cols)
-
-
-def figures(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            out[name.strip()] = float(value)
-    return out
 
 
 def run_post(tmp_path, case=None, text=None, **env):

@@ -14,6 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import xomeasure as xm  # noqa: E402
+from printed import figures  # noqa: E402
 
 F0 = 25.96e6      # test sine frequency, Hz
 T0 = 1 / F0
@@ -44,15 +45,6 @@ def square(t, freq, duty, lo=0.0, hi=1.8, edge=0.3e-9):
     up = np.clip(ph / edge, 0, 1)
     down = np.clip((ph - duty * period) / edge, 0, 1)
     return lo + (hi - lo) * (up - down)
-
-
-def figures(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            out[name.strip()] = float(value)
-    return out
 
 
 def run_post(script, tmp_path, **env):

@@ -1,5 +1,3 @@
-* xo26: 26 MHz pierce crystal oscillator macro
-
 .include xo_core.spice
 .include xo_mirror.spice
 .include xo_detector.spice

@@ -1,5 +1,3 @@
-* xo26 clock buffer
-
 .subckt xo_buffer XI CLK VDD VSS
 
 * input coupling

@@ -56,6 +56,10 @@ xci6 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci7 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci8 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 
+* a pole near 70 khz on vctrl. Without it the path through r_z closed a loop around the
+* core at 1.4 mhz at fast_cold.
+xcp VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * estimated wire loads
 cw_tail tail VSS 5f
 cw_dio dio VSS 2f

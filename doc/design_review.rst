@@ -1,0 +1,221 @@
+Design review
+=============
+
+The plan was reviewed before the first circuit for faults that a concrete case could show. This
+table keeps each finding, how the design answers it and the run that covers it. Figures are from
+the schematic (transistors with junction areas and estimated wire loads, no layout) and were made by
+``signoff sim signoff/xo26.toml BENCH --corner CORNER`` unless another command is named. The four
+corners are tt (1.8 V, 27 °C), slow_hot (ss, 1.62 V, 85 °C, high R and C), slow_cold (ss, 1.62 V,
+−40 °C, high R and C) and fast_cold (ff, 1.98 V, −40 °C, low R and C).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, and status
+   * - D1
+     - serious
+     - With R_B taken straight from XO, the gate's DC falls in class C and XO would have to go
+       below ground at the XI crest, so M1 enters triode and the amplitude stalls.
+     - R_B is fed from the foot of R_LS (46 kΩ at the 10 µA ILS copy), so XO sits about 0.5 V above
+       the gate's mean. A 2 pF MIM holds the foot still, and the ILS sink keeps 0.31 V to 0.38 V of
+       V_DS against its 0.13 V saturation voltage.
+     - regulation bench, vds_crest_mv (lowest XO over the window): 400 mV tt, 490 mV slow_hot,
+       516 mV slow_cold, 293 mV fast_cold, above the 150 mV budget. Closed on the schematic.
+   * - D2
+     - serious
+     - Rn spreads about 1.9 times from slow_hot to fast_cold, so a core sized for margin at
+       slow_hot breaks the test-mode ceiling of 270 Ω at fast_cold.
+     - M1 is 280/0.5 µm in 20 fingers at 300 µA (gm/Id 17 at slow_hot, 22 at fast_cold), with
+       Ca and Cb as MIM tiles; test mode cuts two of three groups of ten 10 µA units.
+     - negr bench: rn_ohm 465 Ω tt, 377 Ω slow_hot, 461 Ω slow_cold, 540 Ω fast_cold;
+       rn_test_ohm 189, 145, 191 and 249 Ω, so the test-mode aim of 250 Ω at fast_cold holds with
+       little margin. At five crossings (``signoff sim benches/crossings.toml negr --corner
+       CROSSING``) rn_ohm is 377 Ω to 531 Ω and rn_test_ohm 146 Ω to 241 Ω. Met on the schematic;
+       the extracted figures wait for the layout.
+   * - D3
+     - serious
+     - The followers sit on the substrate, so the detector gain is about 1/n and a set point sized
+       without it regulates near 600 mV to 700 mV.
+     - The set point I_set·R_set is sized for the measured gain, and I_set is a V_GS across a
+       res_high_po, so the drop tracks the resistor corner.
+     - detector bench (DC output against sine amplitude, 0 to 600 mV): set point 406.9 mV tt,
+       394.9 mV slow_hot, 392.1 mV slow_cold, 428.3 mV fast_cold; gain 0.720, 0.699, 0.716,
+       0.705. At the five crossings the set point is 392.9 mV to 422.5 mV. Closed.
+   * - D4
+     - serious
+     - The power-up deck held the crystal, so at fast_cold the ramp seeded a growing oscillation
+       and a working macro failed the settling row.
+     - The powerup deck damps the motional arm with R1 = 2 kΩ and judges XI, XO and the buffer
+       input by their mean over whole cycles.
+     - bias_startup row: settle_us 11.98 µs tt, 16.26 µs slow_hot, 17.26 µs slow_cold, 9.05 µs
+       fast_cold. Closed.
+   * - D5
+     - serious
+     - With the motional current preset, a dead core still rings at the right frequency for
+       hundreds of cycles and would pass the clock rows.
+     - clock_post.py prints f_err_ppm and duty_pct only when XI's envelope decays at less than
+       5 % of R1/(2·L1), which is stricter than the plan's half.
+     - planted fault iref_misspelt (IREF misspelt in the top level) must fail main_tt in
+       ``signoff run``; tests/test_measure.py checks the decay test on a known ring-down. Closed.
+   * - D6
+     - serious
+     - With the integrator preset, a flat-envelope search only measures what the core sustains at
+       that current, and a detector error shows at half its size.
+     - regulation.py runs one closed loop, with the OTA and C_int in circuit from a preset near the
+       operating point, and prints xi_peak_mv only when the envelope is flat (within 5 % of
+       R1/(2·L1)) and the OTA inputs are within 1 mV.
+     - regulation bench: ota_balance_mv 0.30 tt, 0.46 slow_hot, 0.41 slow_cold, 0.34 fast_cold.
+       Closed.
+   * - D7
+     - serious
+     - At slow_hot the set point rises with R_set while the needed core current approaches the
+       available one, so the loop saturates.
+     - Ca ≈ Cb as MIM tiles, the set point tracks the resistor (D3) and the core has 300 µA at
+       start-up.
+     - regulation bench: xi_peak_mv 408.8 tt, 396.9 slow_hot, 393.7 slow_cold, 430.9 fast_cold;
+       vctrl_v 0.873, 0.873, 0.895 and 0.866 V, inside the steal device's range of 0.5 V to
+       1.0 V. fast_cold first oscillated around the loop (doc/failures/fast_cold_amplitude_loop.rst).
+       Closed on the schematic.
+   * - D8
+     - minor
+     - The plant gain does not depend on R1, so a pure integrator loop has four times less damping
+       with a 15 Ω crystal.
+     - R_z in series with C_int (2.3 MΩ and 20 pF at tt, 50 µs), and 1 pF on VCTRL.
+     - loop_ring row of the model, not built yet, and listed in signoff/pending.
+   * - D9
+     - minor
+     - The frequency budget missed M1's gate accumulation and the trapezoidal error.
+     - The clock deck runs at 1,000 points a cycle; Ca is the smaller tile set to allow for the gate.
+     - clock bench: f_err_ppm +10.4 tt, −5.8 slow_hot, +0.2 slow_cold, +29.2 fast_cold. Closed.
+   * - D10
+     - minor
+     - Three mirror stages give σ ≈ 3.3 % on the core current, about 8 % down at the lowest of 100
+       samples.
+     - Every mirror unit is 40/2 µm (80 µm²), each its own instance.
+     - negr_mc (100 samples, slow_hot): lowest 366.9 Ω against the 270 Ω budget and the 180 Ω
+       row. Met on the schematic.
+   * - D11
+     - minor
+     - An 11-bit counter wraps, so a 58 MHz or 90 MHz clock can read as a good count.
+     - The counter saturates.
+     - logic_bench row; the self-test logic is not built yet, and is listed in signoff/pending.
+   * - D12
+     - minor
+     - A regulation search of several serial runs a corner would take too long for CI.
+     - One closed-loop run a corner at 200 points a cycle, with XI, VCTRL and the hold node preset.
+     - CI time printed by .ci/run: CI_TIME.
+   * - D13
+     - minor
+     - MIM plates wider than 40 µm in both directions break rule capm.6.
+     - Every MIM is tiled at 40 µm or less.
+     - drc of the drawn blocks, not drawn yet, and listed in signoff/pending.
+   * - D14
+     - minor
+     - Arithmetic slips in the plan's start-up budget.
+     - Corrected in the plan.
+     - startup row of the model, not built yet, and listed in signoff/pending.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at five crossings that the specification's ranges allow,
+with ``signoff sim benches/crossings.toml BENCH --corner CROSSING``. No block stopped working and no
+row was missed, so no crossing became a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - rn_ohm / rn_test_ohm (Ω)
+     - Set point (mV)
+     - OTA offset (mV)
+     - Test-mode clock, missing pulses
+     - settle_us
+   * - ff, 1.62 V, 85 °C, typical R and C
+     - 423 / 165
+     - 401.9
+     - 1.34
+     - 0
+     - 13.5
+   * - ss, 1.62 V, −40 °C, low R and C
+     - 531 / 241
+     - 422.5
+     - 0.06
+     - 0
+     - 10.1
+   * - ff, 1.98 V, −40 °C, high R and C
+     - 479 / 198
+     - 399.7
+     - 0.32
+     - 0
+     - 14.3
+   * - ss, 1.62 V, 85 °C, low R and C
+     - 457 / 184
+     - 419.7
+     - 0.40
+     - 0
+     - 9.5
+   * - ff, 1.62 V, 85 °C, high R and C
+     - 377 / 146
+     - 392.9
+     - 1.34
+     - 0
+     - 17.4
+
+The buffer bench gave no missing pulse at 70 mV at any crossing. The OTA's offset at ff and 85 °C
+is read at VCTRL = 0.88 V. The regulation bench at the first crossing settled at 403.8 mV with
+VCTRL at 0.832 V and the OTA inputs 0.38 mV apart. The regulation bench at the other four
+crossings and the clock bench at all five were not run.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Answer
+     - Covered by, and status
+   * - 1
+     - The margin screen had no sequence or wait. Raised while running, TM leaves a weak die
+       oscillating for milliseconds, because its amplitude decays at only 2·L1/10 Ω. Started from
+       rest with TM high, a good die needs 4.8 ms to 8 ms, longer than the 3 ms start-up figure.
+     - The screen is defined as a start from rest with TM high and a wait of 10 ms before
+       clk_good is read (README, Modes).
+     - A good and a weak die through the model bench. The model is not built yet, and the case is
+       listed in signoff/pending as margin-screen.
+   * - 2
+     - In test mode the oscillation limits itself at an amplitude that hand estimates put near
+       90 mV to 120 mV at slow_hot, below the 150 mV of the plan, and no run clocked the buffer
+       there.
+     - The buffer needed no change. The clock_tm bench runs the macro in test mode with the
+       integrator at 0 V and XI preset at or below its self-limited level, which the transistors
+       put at 227 mV (slow_hot) to 311 mV (fast_cold).
+     - rows tm_clock (every XI cycle of 300 gives exactly one CLK pulse from below 10 % to above
+       90 % of VDD) and tm_level of signoff/xo26.toml: 0 missing pulses at the four corners. The
+       buffer bench at 70 mV: 0 missing pulses, duty 49.9 % to 51.6 %. Fixed.
+   * - 3
+     - The ILS sink sits at the foot of R_LS, near the gate's mean, and could leave saturation at
+       the regulated amplitude while the foot swings with XO.
+     - The foot is decoupled by a 2 pF MIM, and the set point tracks the resistor, so slow_hot
+       regulates near 400 mV.
+     - regulation bench, ils_mean_v: 0.308 V tt, 0.311 V slow_hot, 0.377 V slow_cold, 0.305 V
+       fast_cold, against a saturation voltage of about 0.13 V for xnls. Already handled.
+   * - 4
+     - A sustain test without a stated tolerance passes a core that cannot hold the preset
+       amplitude, because even a dead core loses only 3.7 % in 300 cycles.
+     - The regulation bench requires an envelope rate within 5 % of R1/(2·L1) and the OTA inputs
+       within 1 mV. The clock bench presets the full-current level and reads f and duty only while
+       the envelope decays at less than 5 % of R1/(2·L1).
+     - regulation and clock benches, with known-answer tests in tests/test_regulation.py and
+       tests/test_measure.py. Fixed.
