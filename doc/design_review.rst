@@ -111,7 +111,8 @@ Findings of the first review
      - minor
      - A regulation search of several serial runs a corner would take too long for CI.
      - One closed-loop run a corner at 200 points a cycle, with XI, VCTRL and the hold node preset.
-     - CI time printed by .ci/run: CI_TIME.
+     - CI time printed by .ci/run: 8 min 40 s on 8 cores, from a fresh clone with an empty HOME,
+       with the four regulation runs in parallel. Closed.
    * - D13
      - minor
      - MIM plates wider than 40 µm in both directions break rule capm.6.
@@ -199,8 +200,8 @@ Cases of the second review
        90 mV to 120 mV at slow_hot, below the 150 mV of the plan, and no run clocked the buffer
        there.
      - The buffer needed no change. The clock_tm bench runs the macro in test mode with the
-       integrator at 0 V and XI preset at or below its self-limited level, which the transistors
-       put at 227 mV (slow_hot) to 311 mV (fast_cold).
+       integrator at 0 V and XI preset at 216 mV to 247 mV, where the envelope still grows, so the
+       preset lies at or below the self-limited level.
      - rows tm_clock (every XI cycle of 300 gives exactly one CLK pulse from below 10 % to above
        90 % of VDD) and tm_level of signoff/xo26.toml: 0 missing pulses at the four corners. The
        buffer bench at 70 mV: 0 missing pulses, duty 49.9 % to 51.6 %. Fixed.

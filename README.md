@@ -29,7 +29,9 @@ their difference onto C_int and can only steal current from the core branch.
 
 Figures from the schematic at the four corners of the specification, made by
 `signoff sim signoff/xo26.toml BENCH --corner CORNER`; the same benches run in CI under
-`signoff run signoff/xo26.toml`. No figure is from an extracted layout or from the model yet.
+`signoff run signoff/xo26.toml`. A run of `.ci/run` on a fresh clone gave the same figures (its
+spec/table.md) and ended in SIGNOFF OPEN. No figure is from an extracted layout or from
+the model yet.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -91,13 +93,15 @@ amplitude grows at (Rn − R1)/(2·L1), and the OTA raises VCTRL until the detec
 balance, near 400 mV at XI.
 
 With TM high, two of the three groups of core units are cut at their cascode gates, and the loop
-winds VCTRL down to 0 V. The oscillation limits itself at 227 mV (slow_hot) to 311 mV (fast_cold)
-at XI with a 60 Ω crystal, and the buffer squares it down to 70 mV.
+winds VCTRL down to 0 V. The oscillation then limits itself with a 60 Ω crystal. The clock_tm
+bench starts XI at 216 mV to 247 mV over the corners, where the envelope still grows, so the
+self-limited level lies above that, and the buffer bench squares XI down to 70 mV.
 
 The margin screen is a start from rest with TM high. The tester powers the die up with TM already
-high and reads clk_good 10 ms later. A good die at the budgeted 110 Ω of test-mode margin needs
-about 4.8 ms to reach clk_good, and one at 90 Ω about 8 ms, so the 3 ms start-up figure does not
-apply in test mode. Raising TM while the oscillator runs is not a screen: a weak die's amplitude
+high and reads clk_good 10 ms later. By hand estimate, a good die at the budgeted 110 Ω of
+test-mode margin needs about 4.8 ms to reach clk_good and one at 90 Ω about 8 ms, so the 3 ms
+start-up figure does not apply in test mode. The model bench that will check this sequence is not
+built yet. Raising TM while the oscillator runs is not a screen: a weak die's amplitude
 decays only with the crystal's own time constant, and clk_good stays high for milliseconds.
 
 ## Verification
