@@ -31,7 +31,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: build unit signoff pending
+test: build unit signoff
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 """f_err_ppm and duty_pct of the clock bench, from $SIGNOFF_DIR/clock.txt."""
 
-import os
 import sys
 
 import xomeasure as xm
@@ -9,24 +8,10 @@ SUSTAIN_SHARE = -0.05  # envelope rate share above which the oscillation counts 
 PEAK_CYCLES = 10       # last cycles averaged for xi_peak_mv
 
 
-def env_float(name, default=None):
-    value = os.environ.get(name)
-    if value is None:
-        if default is None:
-            raise xm.MeasureError(f"environment variable {name} is not set")
-        return default
-    try:
-        return float(value)
-    except ValueError:
-        raise xm.MeasureError(f"environment variable {name}={value!r} is not a number")
-
-
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        raise xm.MeasureError("environment variable SIGNOFF_DIR is not set")
-    vdd = env_float("SIGNOFF_VDD")
-    r1 = env_float("CLOCK_R1", xm.R1)
-    path = os.path.join(os.environ["SIGNOFF_DIR"], "clock.txt")
+    path = xm.signoff_file("clock.txt")
+    vdd = xm.env_float("SIGNOFF_VDD")
+    r1 = xm.env_float("CLOCK_R1", xm.R1)
     d = xm.read_wrdata(path, ["time", "v(xi)", "v(clk)"])
     t = d["time"]
 

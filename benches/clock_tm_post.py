@@ -1,6 +1,5 @@
 """Test-mode clock figures of the clock_tm bench, from $SIGNOFF_DIR/clock_tm.txt."""
 
-import os
 import sys
 
 import xomeasure as xm
@@ -11,20 +10,12 @@ MIN_CYCLES = 250
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder is None:
-        raise xm.MeasureError("environment variable SIGNOFF_DIR is not set")
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise xm.MeasureError("environment variable SIGNOFF_VDD is not set")
-    try:
-        vdd = float(value)
-    except ValueError:
-        raise xm.MeasureError(f"environment variable SIGNOFF_VDD={value!r} is not a number")
+    path = xm.signoff_file("clock_tm.txt")
+    vdd = xm.env_float("SIGNOFF_VDD")
     if not vdd > 0:
-        raise xm.MeasureError(f"SIGNOFF_VDD={value!r} is not a supply voltage")
+        raise xm.MeasureError(f"SIGNOFF_VDD={vdd} is not a supply voltage")
 
-    d = xm.read_wrdata(os.path.join(folder, "clock_tm.txt"), ["time", "v(xi)", "v(clk)"])
+    d = xm.read_wrdata(path, ["time", "v(xi)", "v(clk)"])
     t = d["time"]
     times, amps = xm.envelope(t, d["v(xi)"])
     share = xm.envelope_rate(times, amps) / xm.dead_rate()

@@ -1,6 +1,5 @@
 """settle_us of the powerup bench, from $SIGNOFF_DIR/powerup.txt."""
 
-import os
 import sys
 
 import xomeasure as xm
@@ -9,14 +8,8 @@ NODES = ["v(xi)", "v(xo)", "bufin", "v(xdut.vctrl)", "v(xdut.vdet)", "v(xdut.vre
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        raise xm.MeasureError("environment variable SIGNOFF_DIR is not set")
-    value = os.environ.get("POWERUP_RAMP_END", "10e-6")
-    try:
-        ramp_end = float(value)
-    except ValueError:
-        raise xm.MeasureError(f"POWERUP_RAMP_END={value!r} is not a number")
-    path = os.path.join(os.environ["SIGNOFF_DIR"], "powerup.txt")
+    path = xm.signoff_file("powerup.txt")
+    ramp_end = xm.env_float("POWERUP_RAMP_END", 10e-6)
     d = xm.read_wrdata(path, ["time"] + NODES)
     period = 1 / xm.load_freq()
     ts, node = xm.worst_settle(d["time"], {n: d[n] for n in NODES}, period, t0=ramp_end)

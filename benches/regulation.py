@@ -16,7 +16,7 @@ SETTLE_CYCLES = 4000
 WINDOW_CYCLES = 300
 FLAT_SHARE = 0.05
 BALANCE_MV = 1.0
-R1 = 60.0
+R1 = xm.R1
 
 # presets near the typical operating point; the loop settles the rest within SETTLE_CYCLES
 AMPLITUDE_PRESET = 0.40

@@ -34,6 +34,27 @@ def dead_rate(r1=R1):
     return r1 / (2 * L1)
 
 
+def env_float(name, default=None):
+    """A number from the environment; raises MeasureError if it is unset with no default, or garbled."""
+    value = os.environ.get(name)
+    if value is None:
+        if default is None:
+            raise MeasureError(f"environment variable {name} is not set")
+        return default
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"environment variable {name}={value!r} is not a number")
+
+
+def signoff_file(name):
+    """Path of a file in $SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder is None:
+        raise MeasureError("environment variable SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
 def _is_number(s):
     try:
         float(s)

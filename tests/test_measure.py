@@ -335,3 +335,23 @@ def test_powerup_post_unreadable(tmp_path):
     (tmp_path / "powerup.txt").write_text((CASES / "nocolumn.txt").read_text())
     run = run_post("powerup_post.py", tmp_path)
     assert run.returncode != 0 and "bufin" in run.stderr
+
+
+def test_env_float(monkeypatch):
+    monkeypatch.setenv("XO26_TEST_VALUE", "1.62")
+    assert xm.env_float("XO26_TEST_VALUE") == 1.62
+    monkeypatch.delenv("XO26_TEST_VALUE")
+    assert xm.env_float("XO26_TEST_VALUE", 2.5) == 2.5
+    with pytest.raises(xm.MeasureError, match="not set"):
+        xm.env_float("XO26_TEST_VALUE")
+    monkeypatch.setenv("XO26_TEST_VALUE", "1.8V")
+    with pytest.raises(xm.MeasureError, match="not a number"):
+        xm.env_float("XO26_TEST_VALUE", 2.5)
+
+
+def test_signoff_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert xm.signoff_file("clock.txt") == str(tmp_path / "clock.txt")
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(xm.MeasureError, match="SIGNOFF_DIR"):
+        xm.signoff_file("clock.txt")

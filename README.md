@@ -51,7 +51,7 @@ the model yet.
 ## Use
 
     make run     # the whole macro at tt: clock and regulation benches, printing their figures
-    make test    # what CI runs: gm/Id tables, unit tests, signoff run on every configuration, pending list
+    make test    # what CI runs: gm/Id tables, unit tests, signoff run on every configuration
 
 `make run CORNER=slow_hot` runs another corner. A regulation run takes about 8 minutes of one core.
 `make gmid` regenerates the committed gm/Id tables and their chart, doc/gmid.png.
