@@ -1,8 +1,9 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/xo26.toml
 CORNER ?= tt
 
-.PHONY: all gmid plots build run test unit signoff pending clean
+.PHONY: all gmid plots build layout run test unit signoff pending clean
 
 all: build
 
@@ -12,8 +13,17 @@ gmid:
 	$(PYTHON) gmid/plot.py --tables gmid/tables/tt.tsv --out doc/gmid.png
 
 # the same tables built fresh, compared with the committed ones by signoff
-build:
+build: layout
 	$(PYTHON) gmid/gmid.py --out build/gmid
+
+# drawn blocks, one klayout.db script a cell
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/xo_*.py)))
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
 
 # the whole macro at one corner
 run:

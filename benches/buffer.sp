@@ -15,7 +15,8 @@ rsrc src xi 440
 cxi xi 0 14p
 vprobe xi xin 0
 
-xdut xin clk vdd vss xo_buffer
+iibuf ibuf 0 10u
+xdut xin clk ibuf vdd vss xo_buffer
 cload clk 0 200f
 
 .control

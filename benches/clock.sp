@@ -11,9 +11,10 @@ rtm tmdrive tm 1k
 xdut vdd 0 xi xo iref tm clk xo26
 cclk clk 0 200f
 
-* crystal preset to about 400 mV at xi, the integrator in its power-up state
-xcrystal xi xo crystal r1=60 i0=0.92m
+* crystal, integrator and vctrl preset near the regulated point, about 400 mV at xi
+xcrystal xi xo crystal r1=60 i0=1.15m
 xboard xi xo 0 board
+.ic v(xdut.vctrl)=0.88 v(xdut.xota.hold)=0.88
 
 * 1000 points a cycle keep the trapezoidal frequency error near 3 ppm
 .tran 38.52p 12.33u 0.77u 38.52p

@@ -11,7 +11,8 @@ vib ib 0 {vxo}
 vils ils 0 0.3
 vidb idb 0 1.0
 viota iota 0 1.0
-xmirror iref tm vctrl ib ils idb iota vdd 0 xo_mirror
+vibuf ibuf 0 1.0
+xmirror iref tm vctrl ib ils idb iota ibuf vdd 0 xo_mirror
 
 .control
 op

@@ -1,4 +1,4 @@
-.subckt xo_buffer XI CLK VDD VSS
+.subckt xo_buffer XI CLK IBUF VDD VSS
 
 * input coupling
 * bottom plate on XI, so its substrate load sits on the driven node

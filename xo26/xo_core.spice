@@ -6,7 +6,7 @@ xm1 XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=20 ad=81.2 as=81.2 pd=5
 
 * level shift and gate bias
 * 46 kohm at the 10 ua ils copy holds xo about 0.46 v above the gate mean
-xrls XO ILS VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrls XO ILS VSS sky130_fd_pr__res_high_po w=0.35 l=42
 * 590 kohm, 0.3 ohm of series loss at the crystal
 xrb ILS XI VSS sky130_fd_pr__res_high_po w=0.35 l=640
 * 2 pf holds the foot still, so the ils sink sees no swing through rls

@@ -1,4 +1,4 @@
-.subckt xo_mirror IREF TM VCTRL IB ILS IDB IOTA VDD VSS
+.subckt xo_mirror IREF TM VCTRL IB ILS IDB IOTA IBUF VDD VSS
 
 * reference master, low-voltage cascode
 * units of 10 ua at 0.25 ua/um, gm/id 13 (tt) to 15 (fast_cold), l=2 for matching and gm/gds near 900
@@ -22,6 +22,7 @@ xnb NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xnls ILS NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xndb IDB NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xnota IOTA NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xnbuf IBUF NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * core branch copy, diode and steal device
 * the steal device is narrow and long, so vctrl spans it from 0.5 v (off) to 1.0 v
