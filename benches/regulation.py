@@ -1,5 +1,6 @@
 """Regulated amplitude of xo26 on the crystal, on transistors, with the amplitude loop closed."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -46,11 +47,11 @@ def ngspice(folder, name):
         raise SimulationError(f"ngspice failed, see {folder / name}.log")
 
 
-def loop_deck(header, netlist, vdd, data):
+def loop_deck(header, netlist, vdd, data, r1=R1, hold=HOLD_PRESET, settle=SETTLE_CYCLES):
     period = 1 / xm.load_freq()
     step = period / POINTS_PER_CYCLE
-    start = SETTLE_CYCLES * period
-    stop = (SETTLE_CYCLES + WINDOW_CYCLES) * period
+    start = settle * period
+    stop = (settle + WINDOW_CYCLES) * period
     return f"""regulation: xo26 on the crystal with the amplitude loop closed
 .include "{header}"
 .include "{netlist}"
@@ -64,10 +65,10 @@ vtm tmdrive 0 0
 rtm tmdrive tm 1k
 xdut vdd 0 xi xo iref tm clk xo26
 cclk clk 0 200f
-xcrystal xi xo crystal r1={R1} i0={MOTIONAL_PER_VOLT * AMPLITUDE_PRESET:.4e}
+xcrystal xi xo crystal r1={r1} i0={MOTIONAL_PER_VOLT * AMPLITUDE_PRESET:.4e}
 xboard xi xo 0 board
 
-.ic v(xdut.vctrl)={HOLD_PRESET} {HOLD_NODE}={HOLD_PRESET}
+.ic v(xdut.vctrl)={hold} {HOLD_NODE}={hold}
 .tran {step:.4e} {stop:.6e} {start:.6e} {step:.4e}
 
 .control
@@ -81,7 +82,7 @@ wrdata {data} {' '.join(COLUMNS[1:])}
 """
 
 
-def analyse(path):
+def analyse(path, r1=R1):
     """Figures of the judged window, a dict of name to value."""
     data = xm.read_wrdata(path, COLUMNS)
     time = data["time"]
@@ -93,7 +94,7 @@ def analyse(path):
     def mean(name):
         return np.trapezoid(data[name], time) / span
 
-    share = xm.envelope_rate(times, amplitudes) / xm.dead_rate(R1)
+    share = xm.envelope_rate(times, amplitudes) / xm.dead_rate(r1)
     figures = {
         "xi_rate_share": share,
         "xi_amplitude_mv": 1e3 * amplitudes.mean(),
@@ -126,14 +127,27 @@ def report(figures):
     print("not regulated: " + "; ".join(reasons))
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--r1", type=float, default=R1, help="motional resistance of the crystal, ohm")
+    parser.add_argument("--hold", type=float, default=HOLD_PRESET, help="VCTRL and hold node preset, V")
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="cycles before the judged window")
+    options = parser.parse_args(argv)
+    if options.r1 <= 0 or options.settle < 0 or not 0 <= options.hold <= 2:
+        parser.error("r1 must be positive, settle not negative and hold between 0 and 2 V")
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     path = folder / "regulation.txt"
-    deck = loop_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, path)
+    deck = loop_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, path,
+                     options.r1, options.hold, options.settle)
     (folder / "regulation.sp").write_text(deck)
     ngspice(folder, "regulation")
-    report(analyse(path))
+    report(analyse(path, options.r1))
 
 
 if __name__ == "__main__":

@@ -12,11 +12,11 @@ import regulation  # noqa: E402
 import xomeasure as xm  # noqa: E402
 
 
-def window(path, rate_share=0.0, balance_mv=0.0, amplitude=0.4, cycles=300, per_cycle=200):
+def window(path, rate_share=0.0, balance_mv=0.0, amplitude=0.4, cycles=300, per_cycle=200, r1=regulation.R1):
     """A regulation window with a known envelope rate, OTA balance and bias levels."""
     frequency = xm.load_freq()
     time = np.arange(cycles * per_cycle + 1) / (per_cycle * frequency)
-    envelope = amplitude * np.exp(rate_share * xm.dead_rate(regulation.R1) * time)
+    envelope = amplitude * np.exp(rate_share * xm.dead_rate(r1) * time)
     phase = 2 * np.pi * frequency * time
     columns = {
         "time": time,
@@ -90,3 +90,24 @@ def test_bad_input_fails(case):
     # good.txt is a clock record, so it lacks the loop's columns
     with pytest.raises(xm.MeasureError):
         regulation.analyse(CASES / case)
+
+
+def test_rate_share_follows_crystal(tmp_path):
+    # the same decay is the whole dead rate of a 15 ohm crystal but a quarter of a 60 ohm one's
+    path = window(tmp_path / "w.txt", -1.0, 0.0, r1=15.0)
+    assert regulation.analyse(path, r1=15.0)["xi_rate_share"] == pytest.approx(-1.0, abs=0.01)
+    assert regulation.analyse(path, r1=60.0)["xi_rate_share"] == pytest.approx(-0.25, abs=0.01)
+
+
+def test_arguments():
+    options = regulation.arguments(["--r1", "15", "--hold", "0.93", "--settle", "6000"])
+    assert (options.r1, options.hold, options.settle) == (15.0, 0.93, 6000)
+    defaults = regulation.arguments([])
+    assert (defaults.r1, defaults.hold, defaults.settle) == (regulation.R1, regulation.HOLD_PRESET,
+                                                             regulation.SETTLE_CYCLES)
+
+
+@pytest.mark.parametrize("argv", [["--r1", "fifteen"], ["--r1", "-15"], ["--settle", "-1"], ["--hold", "5"]])
+def test_bad_arguments_fail(argv):
+    with pytest.raises(SystemExit):
+        regulation.arguments(argv)

@@ -5,10 +5,27 @@
 xm1 XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=20 ad=81.2 as=81.2 pd=560.6 ps=560.6
 
 * level shift and gate bias
-* 46 kohm at the 10 ua ils copy holds xo about 0.46 v above the gate mean
+* 43 kohm at the 10 ua ils copy holds xo about 0.43 v above the gate mean
 xrls XO ILS VSS sky130_fd_pr__res_high_po w=0.35 l=42
-* 590 kohm, 0.3 ohm of series loss at the crystal
-xrb ILS XI VSS sky130_fd_pr__res_high_po w=0.35 l=640
+* 638 kohm, 0.3 ohm of series loss at the crystal
+* 16 equal segments; l=39.1 keeps the 637.7 kohm (tt) of one l=640 device within 0.1 %,
+* because every segment adds a head of about 0.7 kohm
+xrb1 ILS RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb14 RB13 RB14 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb15 RB14 RB15 VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
+xrb16 RB15 XI VSS sky130_fd_pr__res_high_po w=0.35 l=39.1
 * 2 pf holds the foot still, so the ils sink sees no swing through rls
 xcfoot1 ILS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -22,9 +39,4 @@ xcb1 XO VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcb2 XO VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcb3 XO VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcb4 XO VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-
-* estimated wire loads
-cw_xi XI VSS 20f
-cw_xo XO VSS 20f
-cw_ils ILS VSS 5f
 .ends xo_core
