@@ -81,15 +81,4 @@ xpinv TMB TM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xninv TMB TM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnpass VPCT TMB VPC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpoff VPCT TMB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-cw_vpc VPC VSS 10f
-cw_vpct VPCT VSS 5f
-cw_ng NG VSS 10f
-cw_nc NC VSS 5f
-cw_pd2 PD2 VSS 20f
-cw_ga GA VSS 5f
-cw_gb GB VSS 5f
-cw_gc GC VSS 5f
-cw_ib IB VSS 10f
 .ends xo_mirror
