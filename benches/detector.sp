@@ -1,6 +1,6 @@
 xo_detector transfer: dc output against sine amplitude at xi
 .include ../xo26/xo_detector.spice
-.param amp=0 fxo=26e6 rsrc=440 cload=14p
+.param amp=0 fxo=26e6 rsrc=440 cload=14p probe_y=0 probe_x=0 probe_d2=0 probe_pg=0
 .param vsrc_amp={amp*sqrt(1+(2*3.14159265*fxo*rsrc*cload)**2)}
 
 vdd vdd 0 {vdd}
@@ -21,10 +21,36 @@ xdut xipin vdet vref idb vdd 0 xo_detector
 cdet vdet 0 50f
 cref vref 0 50f
 
+* test currents at both ends of the two bias loops, off unless a loop run sets them
+iprobe_y 0 xdut.y dc 0 ac {probe_y}
+iprobe_x 0 xdut.x dc 0 ac {probe_x}
+iprobe_d2 0 xdut.d2 dc 0 ac {probe_d2}
+iprobe_pg 0 xdut.pg dc 0 ac {probe_pg}
+
+* saturation margins come from bench copies of the devices at the block's sizes, driven at the
+* block's node voltages, because device probes inside the block do not survive extraction
+e_y y_copy 0 xdut.y 0 1
+e_x x_copy 0 xdut.x 0 1
+e_d2 d2_copy 0 xdut.d2 0 1
+e_pg pg_copy 0 xdut.pg 0 1
+e_vb vb_copy 0 xdut.vb 0 1
+e_nd nd_copy 0 xdut.nd 0 1
+e_sr sr_copy 0 xdut.sr 0 1
+e_vdet vdet_copy 0 vdet 0 1
+e_idb idb_copy 0 idb 0 1
+xmp1 y_copy idb_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+xmpa d2_copy pg_copy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
+xmpb vb_copy pg_copy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
+xmpn nd_copy pg_copy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
+xm1 y_copy x_copy 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1
+xm2 d2_copy y_copy x_copy 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5
+xmsd vdet_copy nd_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+xmsr sr_copy nd_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+
 .control
 set amps = ( 0 100 200 300 400 500 600 )
 set pmos = ( xmp1 xmpa xmpb xmpn )
-set nmos = ( xm2 xmsd xmsr )
+set nmos = ( xm1 xm2 xmsd xmsr )
 let count = 7
 let xi_list = vector(count)
 let diff_list = vector(count)
@@ -38,16 +64,15 @@ let cin_ff = 1e15*imag(i(vmeas)/v(xipin))/(2*pi*26e6)
 print cin_ff
 
 * transfer, 156 cycles to settle
-* the device probes need --schematic once the detector is drawn, because extraction renumbers devices
 foreach a $amps
   alterparam amp=$a*1e-3
   reset
   save v(xi) v(vdet) v(vref) v(xdut.sd) v(xdut.gd) v(xdut.vb)
   foreach dev $pmos
-    save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
   end
   foreach dev $nmos
-    save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   end
   tran 192.3p 8u 6u
   meas tran vdet_avg avg v(vdet) from=7u to=8u
@@ -104,13 +129,56 @@ meas tran gate_crest_v max v(xdut.gd)
 let ripple_mv = 1000*(vdet_max - vdet_min)
 print ripple_mv
 foreach dev $pmos
-  let margin = 1000*vecmin(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = 1000*vecmin(@m.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "sat_{$dev}_mv = $&margin"
 end
 foreach dev $nmos
-  let margin = 1000*vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = 1000*vecmin(@m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
   echo "sat_{$dev}_mv = $&margin"
 end
+
+* loop gains at rest: a test current into one end of a loop and then into the other gives
+* T = -(v2/v1 with current into 1)(v1/v2 with current into 2). Nothing is cut, so the dc point holds.
+
+* bias loop, y to x
+alterparam amp=0
+alterparam probe_y=1
+reset
+ac dec 40 1k 10g
+let forward = v(xdut.x)/v(xdut.y)
+set forward_plot = $curplot
+alterparam probe_y=0
+alterparam probe_x=1
+reset
+ac dec 40 1k 10g
+let loop = -{$forward_plot}.forward*v(xdut.y)/v(xdut.x)
+let loop_db = db(loop)
+let loop_deg = 180*cph(loop)/pi
+meas ac bias_crossover_hz when loop_db=0 fall=1
+meas ac bias_phase_deg find loop_deg at=bias_crossover_hz
+let bias_gain_db = loop_db[0]
+let bias_pm_deg = 180 + bias_phase_deg
+print bias_gain_db bias_pm_deg
+
+* diode loop, d2 to pg
+alterparam probe_x=0
+alterparam probe_d2=1
+reset
+ac dec 40 1k 10g
+let forward = v(xdut.pg)/v(xdut.d2)
+set forward_plot = $curplot
+alterparam probe_d2=0
+alterparam probe_pg=1
+reset
+ac dec 40 1k 10g
+let loop = -{$forward_plot}.forward*v(xdut.d2)/v(xdut.pg)
+let loop_db = db(loop)
+let loop_deg = 180*cph(loop)/pi
+meas ac diode_crossover_hz when loop_db=0 fall=1
+meas ac diode_phase_deg find loop_deg at=diode_crossover_hz
+let diode_gain_db = loop_db[0]
+let diode_pm_deg = 180 + diode_phase_deg
+print diode_gain_db diode_pm_deg
 .endc
 
 .end

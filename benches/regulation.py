@@ -47,9 +47,9 @@ def ngspice(folder, name):
         raise SimulationError(f"ngspice failed, see {folder / name}.log")
 
 
-def loop_deck(header, netlist, vdd, data, r1=R1, hold=HOLD_PRESET, settle=SETTLE_CYCLES):
+def loop_deck(header, netlist, vdd, data, r1=R1, hold=HOLD_PRESET, settle=SETTLE_CYCLES, points=POINTS_PER_CYCLE):
     period = 1 / xm.load_freq()
-    step = period / POINTS_PER_CYCLE
+    step = period / points
     start = settle * period
     stop = (settle + WINDOW_CYCLES) * period
     return f"""regulation: xo26 on the crystal with the amplitude loop closed
@@ -132,9 +132,10 @@ def arguments(argv=None):
     parser.add_argument("--r1", type=float, default=R1, help="motional resistance of the crystal, ohm")
     parser.add_argument("--hold", type=float, default=HOLD_PRESET, help="VCTRL and hold node preset, V")
     parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="cycles before the judged window")
+    parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE, help="time steps a cycle")
     options = parser.parse_args(argv)
-    if options.r1 <= 0 or options.settle < 0 or not 0 <= options.hold <= 2:
-        parser.error("r1 must be positive, settle not negative and hold between 0 and 2 V")
+    if options.r1 <= 0 or options.settle < 0 or not 0 <= options.hold <= 2 or options.points < 50:
+        parser.error("r1 must be positive, settle not negative, hold between 0 and 2 V and points at least 50")
     return options
 
 
@@ -144,7 +145,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     path = folder / "regulation.txt"
     deck = loop_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, path,
-                     options.r1, options.hold, options.settle)
+                     options.r1, options.hold, options.settle, options.points)
     (folder / "regulation.sp").write_text(deck)
     ngspice(folder, "regulation")
     report(analyse(path, options.r1))

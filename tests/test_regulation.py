@@ -100,14 +100,14 @@ def test_rate_share_follows_crystal(tmp_path):
 
 
 def test_arguments():
-    options = regulation.arguments(["--r1", "15", "--hold", "0.93", "--settle", "6000"])
-    assert (options.r1, options.hold, options.settle) == (15.0, 0.93, 6000)
+    options = regulation.arguments(["--r1", "15", "--hold", "0.93", "--settle", "6000", "--points", "100"])
+    assert (options.r1, options.hold, options.settle, options.points) == (15.0, 0.93, 6000, 100)
     defaults = regulation.arguments([])
     assert (defaults.r1, defaults.hold, defaults.settle) == (regulation.R1, regulation.HOLD_PRESET,
                                                              regulation.SETTLE_CYCLES)
 
 
-@pytest.mark.parametrize("argv", [["--r1", "fifteen"], ["--r1", "-15"], ["--settle", "-1"], ["--hold", "5"]])
+@pytest.mark.parametrize("argv", [["--r1", "fifteen"], ["--r1", "-15"], ["--settle", "-1"], ["--hold", "5"], ["--points", "10"]])
 def test_bad_arguments_fail(argv):
     with pytest.raises(SystemExit):
         regulation.arguments(argv)
