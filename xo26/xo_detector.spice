@@ -105,16 +105,4 @@ xcfr VREF VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmsr sr nd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + $ matched to xmsd
 
-* estimated wire loads
-cw_y y VSS 2f
-cw_x x VSS 2f
-cw_d2 d2 VSS 2f
-cw_pg pg VSS 5f
-cw_nd nd VSS 5f
-cw_vb vb VSS 5f
-cw_gd gd VSS 2f
-cw_sd sd VSS 2f
-cw_gr gr VSS 2f
-cw_sr sr VSS 2f
-
 .ends xo_detector
