@@ -6,21 +6,22 @@ import devices as dev
 
 layout, top = dev.new_layout("xo_mirror")
 
-# device drawings: the 40/2 unit as four fingers of 10, the 20/4 sink as two
-UNIT = (dev.pfet, dict(w=10.0, l=2.0, nf=4))
-UNIT_EDGE = (dev.pfet, dict(w=10.0, l=2.0, nf=2))
-CASCODE = (dev.pfet, dict(w=10.0, l=0.5, nf=2))
-GROUP_CASCODE = (dev.pfet, dict(w=10.0, l=0.5, nf=20))
+# device drawings: the 40/2 unit as two fingers of 20, the 20/4 sink as one
+# every finger is a device of its own in the extracted netlist, so dummies get one finger each
+UNIT = (dev.pfet, dict(w=20.0, l=2.0, nf=2))
+UNIT_EDGE = (dev.pfet, dict(w=20.0, l=2.0, nf=1))
+ROW_DUMMY = (dev.pfet, dict(w=2.0, l=2.0, nf=1))
+CASCODE = (dev.pfet, dict(w=20.0, l=0.5, nf=1))
+GROUP_CASCODE = (dev.pfet, dict(w=20.0, l=0.5, nf=10))
 BIAS_DIODE = (dev.pfet, dict(w=6.0, l=2.0, nf=1))
 PSWITCH = (dev.pfet, dict(w=2.0, l=0.15, nf=1))
-SINK = (dev.nfet, dict(w=10.0, l=4.0, nf=2))
-SINK_EDGE = (dev.nfet, dict(w=10.0, l=4.0, nf=1))
-STEAL = (dev.nfet, dict(w=1.0, l=2.0, nf=1))
+SINK = (dev.nfet, dict(w=20.0, l=4.0, nf=1))
+STEAL = (dev.nfet, dict(w=1.5, l=2.0, nf=1))
 NSWITCH = (dev.nfet, dict(w=2.0, l=0.15, nf=1))
 NINVERTER = (dev.nfet, dict(w=1.0, l=0.15, nf=1))
 
 GAP = 0.8
-ROW_PITCH = 12.6
+ROW_SPACE = 2.6
 TRACK = 0.4
 BUS = 0.5
 BUS_PITCH = 1.0
@@ -118,33 +119,45 @@ def drains(device):
     return device["strips"][1::2]
 
 
-# floor plan from the bottom: sink row, well edge, cascode row, unit array
+# floor plan from the bottom: sink row, substrate tap, well edge, cascode row, unit array
+# the 20 um sinks get a substrate tap above them as well, so that no n+ lies beyond 15 um of one
 spine_left = 0.0
 left = spine_left + SPINE + 1.0
 sink_y = 0.0
-well_bottom = sink_y + SINK[1]["w"] + 2.23
+substrate_tap = (sink_y + SINK[1]["w"] + 1.6, sink_y + SINK[1]["w"] + 2.2)
+well_bottom = substrate_tap[1] + 0.4
 cascode_tap = (well_bottom + 0.3, well_bottom + 0.9)
 cascode_y = cascode_tap[1] + 1.0
-array_y = cascode_y + ROW_PITCH
+array_y = cascode_y + GROUP_CASCODE[1]["w"] + ROW_SPACE
 rails = []
 
 # unit array, each row over its own well tap rail, which its sources sit on
-unit_width, edge_width = outline(UNIT).width(), outline(UNIT_EDGE).width()
+# the dummy rows above and below are narrow, one finger centred in each column
+column_width = [outline(UNIT_EDGE).width()] + [outline(UNIT).width()] * 7 + [outline(UNIT_EDGE).width()]
 column_left = [left]
-for column in range(8):
-    column_left.append(column_left[-1] + (edge_width if column == 0 else unit_width) + GAP)
-array_right = column_left[8] + edge_width
+for width in column_width[:-1]:
+    column_left.append(column_left[-1] + width + GAP)
+array_right = column_left[8] + column_width[8]
+row_dummy_width = outline(ROW_DUMMY).width()
 
-for row in range(7):
-    y = array_y + row * ROW_PITCH
+row_w = [ROW_DUMMY[1]["w"]] + [UNIT[1]["w"]] * 5 + [ROW_DUMMY[1]["w"]]
+row_y = [array_y]
+for w in row_w[:-1]:
+    row_y.append(row_y[-1] + w + ROW_SPACE)
+
+for row, y in enumerate(row_y):
     rail = dev.tap_bar(top, dev.db.DBox(spine_left, y - 1.0, array_right, y - 0.4), "n")["met1"]
     rails.append(rail)
-    roles = PATTERN[row - 1].split() if 0 < row < 6 else []
+    if row in (0, 6):
+        for column in range(9):
+            tie(place(ROW_DUMMY, column_left[column] + (column_width[column] - row_dummy_width) / 2, y), rail)
+        continue
+    roles = PATTERN[row - 1].split()
     nets = [net for net in ARRAY_NETS if any(net in ROLES.get(role, ()) for role in roles)]
     for column in range(9):
         edge = column in (0, 8)
         device = place(UNIT_EDGE if edge else UNIT, column_left[column], y)
-        role = "D" if edge or not roles else roles[column - 1]
+        role = "D" if edge else roles[column - 1]
         if role == "D":
             tie(device, rail)
             continue
@@ -189,18 +202,20 @@ first, last = cascodes["xpca"]["drain"], cascodes["xpcc"]["drain"]
 dev.port(top, "IB", "met1", dev.rect(top, "met1", first.left, first.bottom, last.right, last.top))
 
 dev.rect(top, "nwell", spine_left - 0.5, well_bottom, max(array_right, cascode_right) + 0.5,
-         array_y + 6 * ROW_PITCH + UNIT[1]["w"] + 1.73)
+         row_y[-1] + row_w[-1] + 1.73)
 
 # sink row on the vss rail, the small nmos devices at its left end
 # the pass device sits 0.8 higher, so that its source bar (vpc) clears the rail
 y = sink_y
 sinks, sink_right = place_row([
     ("xninv", NINVERTER, 0.0), ("xnpass", NSWITCH, 0.8), ("xnst", STEAL, 0.0),
-    ("dummy_left", SINK_EDGE, 0.0), ("xnls", SINK, 0.0), ("xndb", SINK, 0.0), ("xnc", SINK, 0.0),
+    ("dummy_left", SINK, 0.0), ("xnls", SINK, 0.0), ("xndb", SINK, 0.0), ("xnc", SINK, 0.0),
     ("xnb", SINK, 0.0), ("xncc", SINK, 0.0), ("xnota", SINK, 0.0), ("xnbuf", SINK, 0.0),
-    ("xnvc", SINK, 0.0), ("dummy_right", SINK_EDGE, 0.0),
+    ("xnvc", SINK, 0.0), ("dummy_right", SINK, 0.0),
 ], left, y)
-vss = dev.tap_bar(top, dev.db.DBox(left, y - 1.0, sink_right, y - 0.4), "p")["met1"]
+vss = dev.tap_bar(top, dev.db.DBox(spine_left, y - 1.0, sink_right, y - 0.4), "p")["met1"]
+upper = dev.tap_bar(top, dev.db.DBox(spine_left, substrate_tap[0], sink_right, substrate_tap[1]), "p")["met1"]
+dev.rect(top, "met1", spine_left, vss.bottom, spine_left + SPINE, upper.top)
 height = {net: y + offset for net, offset in SINK_TRACKS.items()}
 
 drop("TM", gate_to(sinks["xninv"], height["TM"]), height["TM"])
@@ -252,4 +267,4 @@ dev.save(layout, gds_path)
 
 # picture for the documentation: layout/xo_mirror.py build/gds/xo_mirror.gds doc/layout_mirror.png
 if len(sys.argv) > 2:
-    dev.picture(gds_path, sys.argv[2], "layout/xo_mirror.py", 800, 840)
+    dev.picture(gds_path, sys.argv[2], "layout/xo_mirror.py", 500, 1080)
