@@ -21,7 +21,7 @@ R1 = xm.R1
 
 # presets near the typical operating point; the loop settles the rest within SETTLE_CYCLES
 AMPLITUDE_PRESET = 0.40
-HOLD_PRESET = 0.88
+HOLD_PRESET = 0.76
 MOTIONAL_PER_VOLT = 2.87e-3
 
 HOLD_NODE = "v(xdut.xota.hold)"

@@ -16,7 +16,7 @@ GROUP_CASCODE = (dev.pfet, dict(w=20.0, l=0.5, nf=10))
 BIAS_DIODE = (dev.pfet, dict(w=6.0, l=2.0, nf=1))
 PSWITCH = (dev.pfet, dict(w=2.0, l=0.15, nf=1))
 SINK = (dev.nfet, dict(w=20.0, l=4.0, nf=1))
-STEAL = (dev.nfet, dict(w=1.5, l=2.0, nf=1))
+STEAL = (dev.nfet, dict(w=1.0, l=2.0, nf=1))
 NSWITCH = (dev.nfet, dict(w=2.0, l=0.15, nf=1))
 NINVERTER = (dev.nfet, dict(w=1.0, l=0.15, nf=1))
 
@@ -225,6 +225,9 @@ drop("VPCT", drain_to(sinks["xnpass"], height["VPCT"]), height["VPCT"])
 drop("VPC", sinks["xnpass"]["source"].center().x, height["VPC"])
 drop("NC", drain_to(sinks["xnst"], height["NC"]), height["NC"])
 dev.port(top, "VCTRL", "met1", sinks["xnst"]["gate"][0])
+
+# the steal device is a low-threshold nfet
+dev.rect_box(top, "lvtn", dev.grow(sinks["xnst"]["diff"], 0.18, 0.36))
 
 for name in ("dummy_left", "dummy_right"):
     tie(sinks[name], vss)

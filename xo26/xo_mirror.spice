@@ -25,12 +25,13 @@ xnota IOTA NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=
 xnbuf IBUF NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * core branch copy, diode and steal device
-* the steal device is long, so vctrl spans it from 0.5 v (off) to about 0.95 v, where it
-* leaves a 15 ohm crystal room to regulate at slow_hot below the ota's top of about 1 v
+* the steal device is long and low-threshold, so vctrl spans it from about 0.4 v (off) to 0.9 v.
+* A 15 ohm crystal at slow_hot then regulates below the ota's top of about 1 v, and the slope
+* at the 60 ohm point stays that of the plain 1/2 device, which the fast_cold loop needs
 xpm2 PB2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xpc2 NC VPC PB2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xnst NC VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnst NC VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * core pmos master
 xncc PD2 NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
