@@ -33,9 +33,14 @@ run:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, the locked limits aside
+# every configuration in signoff/, the locked limits aside, side by side
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+
 signoff:
-	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	$(MAKE) -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "signoff/pending:"

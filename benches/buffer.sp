@@ -4,6 +4,7 @@
 
 .param amp=0.4
 .param vstart={vdd}
+.param step=0
 
 * supply, held at vdd except in the power-up run
 vdd vdd 0 pwl(0 {vstart} 10u {vdd})
@@ -15,7 +16,14 @@ rsrc src xi 440
 cxi xi 0 14p
 vprobe xi xin 0
 
-iibuf ibuf 0 10u
+* ibuf as the mirror gives it, a sink copy of an nmos master at 10 ua
+* the step run raises the reference by a tenth at 10 us
+iref 0 ng pwl(0 10u 10u 10u 10.01u {10u*(1+step)})
+xnm ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xnc ibuf ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+cw_ng ng 0 10f
+cw_ibuf ibuf 0 10f
+
 xdut xin clk ibuf vdd vss xo_buffer
 cload clk 0 200f
 
@@ -76,10 +84,28 @@ foreach tag 70 150 400 600
   destroy all
 end
 
+* idle current and bias step response, no oscillation
+* overshoot of the first gate's bias is read against its settled change from the step
+alterparam amp = 0
+alterparam step = 0.1
+reset
+save v(xdut.gate) i(vdd)
+tran 10n 40u
+linearize v(xdut.gate) i(vdd)
+let supply = -i(vdd)
+let bias = v(xdut.gate)
+let idle_ua = 1e6*mean(supply[500,999])
+let before = mean(bias[800,999])
+let after = mean(bias[3600,4000])
+let bias_overshoot_pct = 100*(vecmax(bias[1000,4000]) - after)/(after - before)
+print idle_ua bias_overshoot_pct
+destroy all
+
 * power-up from a 10 us ramp with a 400 mV sine present
 * settling is counted from the end of the ramp, over whole cycles, against the mean of the last ten
 alterparam vstart = 0
 alterparam amp = 400m
+alterparam step = 0
 reset
 save v(clk) v(xdut.gate) v(vdd)
 tran 0.3846n 40u 0 192.3p

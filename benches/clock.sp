@@ -14,10 +14,11 @@ cclk clk 0 200f
 * crystal, integrator and vctrl preset near the regulated point, about 400 mV at xi
 xcrystal xi xo crystal r1=60 i0=1.15m
 xboard xi xo 0 board
-.ic v(xdut.vctrl)=0.88 v(xdut.xota.hold)=0.88
+.ic v(xdut.vctrl)=0.76 v(xdut.xota.hold)=0.76
 
+* the window opens after 150 cycles, when xi's mean has followed the amplitude down
 * 1000 points a cycle keep the trapezoidal frequency error near 3 ppm
-.tran 38.52p 12.33u 0.77u 38.52p
+.tran 38.52p 17.33u 5.77u 38.52p
 
 .control
 set wr_singlescale

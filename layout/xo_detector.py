@@ -23,8 +23,8 @@ XMPD = (dev.pfet, dict(w=10.0, l=1.0, nf=4))
 CHAINS = {
     "rb": (42.57, ["vb"] + ["rb_%d" % index for index in range(1, 10)] + ["VSS"]),
     "rx": (42.25, ["x"] + ["rx_%d" % index for index in range(1, 7)] + ["VSS"]),
-    "rgd": (37.02, ["vb", "rgd_1", "gd"]),
-    "rgr": (37.02, ["vb", "rgr_1", "gr"]),
+    "rgd": (18.3, ["vb", "rgd_1", "gd"]),
+    "rgr": (18.3, ["vb", "rgr_1", "gr"]),
     "rset": (41.63, ["sd"] + ["rset_%d" % index for index in range(1, 6)] + ["VDET"]),
     "rrep": (41.63, ["sr"] + ["rrep_%d" % index for index in range(1, 6)] + ["VREF"]),
     "rf": (42.03, ["pg"] + ["rf_%d" % index for index in range(1, 7)] + ["VSS"]),

@@ -64,9 +64,9 @@ xcb vb VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * detector
 xcc gd XI sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 + $ xi coupling, top plate on the gate
-xrgd1 vb rgd_1 VSS sky130_fd_pr__res_high_po w=0.35 l=37.02
-+ $ 2.7 mhz corner with xcc, so that slow swings of the xi mean barely reach the gate
-xrgd2 rgd_1 gd VSS sky130_fd_pr__res_high_po w=0.35 l=37.02
+xrgd1 vb rgd_1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.3
++ $ 5.4 mhz corner with xcc, so that slow swings of the xi mean barely reach the gate
+xrgd2 rgd_1 gd VSS sky130_fd_pr__res_high_po w=0.35 l=18.3
 xmdet VDD gd sd VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ gm/id 23 at the bleed current, weak inversion
 xchd sd VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -86,9 +86,9 @@ xmsd VDET nd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * replica
 xccr gr VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 + $ matched to xcc
-xrgr1 vb rgr_1 VSS sky130_fd_pr__res_high_po w=0.35 l=37.02
+xrgr1 vb rgr_1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.3
 + $ matched to xrgd
-xrgr2 rgr_1 gr VSS sky130_fd_pr__res_high_po w=0.35 l=37.02
+xrgr2 rgr_1 gr VSS sky130_fd_pr__res_high_po w=0.35 l=18.3
 xmrep VDD gr sr VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ matched to xmdet
 xchr sr VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12

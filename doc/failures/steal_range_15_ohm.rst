@@ -34,7 +34,12 @@ Attempts
    * - w = 1.5 µm and 2 pF in place of 1 pF on VCTRL
      - fast_cold still oscillates (envelope rate +1.08 of R1/(2·L1), VCTRL and hold 60 mV apart)
    * - low-threshold steal device (nfet_01v8_lvt, w = 1 µm, l = 2 µm)
-     - fast_cold with 60 Ω regulates at 430.4 mV, flat and balanced (VCTRL 0.745 V)
+     - fast_cold with 60 Ω regulates at 430.4 mV, flat and balanced (VCTRL 0.745 V), from a
+       preset of 0.88 V. From the new preset of 0.76 V and at 100 points a cycle it still settled
+       slowly (envelope rate +0.053 of R1/(2·L1) at the window, against 0.05 allowed), and with
+       8,000 settling cycles it was flat (−0.001)
+   * - the same, and the detector's coupling corner moved from 2.7 MHz to 5.4 MHz
+     - fast_cold settles within the 4,000 cycles of the bench (−0.005, XI 449.1 mV)
 
 Each attempt was one run of ``signoff sim signoff/xo26.toml regulation --corner fast_cold
 --schematic`` (or ``regulation_15``) on a copy of the design.
@@ -46,4 +51,6 @@ The steal device is a low-threshold nfet of the same size. Its curve moves about
 it steals the whole branch by 0.9 V at tt and slow_hot, while its transconductance at the 60 Ω
 operating current stays that of the plain device, and the fast_cold loop keeps its margin. The
 regulated VCTRL moves from about 0.87 V to about 0.75 V, and the benches preset VCTRL and the hold
-node at 0.76 V.
+node at 0.76 V. The detector's gate resistors (xrgd, xrgr) were halved, so that its coupling
+corner moves to 5.4 MHz and passes half as much of XI's slow mean swing as before, which lets the
+fast_cold loop settle within the bench's 4,000 cycles. The set point rises by about 3.5 % with it.
