@@ -11,9 +11,9 @@ rtm tmdrive tm 1k
 xdut vdd 0 xi xo iref tm clk xo26
 cclk clk 0 200f
 
-* preset to about 216 mV at xi at slow_hot, just under the 227 mV that test mode holds there,
+* preset to about 196 mV at xi at slow_hot, under the 209 mV or so that test mode holds there,
 * the lowest self-limited level of the four corners
-xcrystal xi xo crystal r1=60 i0=0.66m
+xcrystal xi xo crystal r1=60 i0=0.60m
 xboard xi xo 0 board
 
 * integrator at 0 V, where the loop leaves it in test mode with the amplitude below the set point.

@@ -53,6 +53,7 @@ xpcb cb IBUF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xncb cb cb sb VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 + $ 2 ua/um as the cascodes, so d1 sits near the 0.2 V across xrsb
 xrsb sb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
++ $ about 50 kohm, 0.18 V to 0.19 V over the corners
 xccb VSS cb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ gate capacitance, about 0.85 pF, holds the ripple on cb to about 45 mV
 

@@ -30,6 +30,6 @@ halves the gate capacitance, the coupling capacitor came down to 0.5 pF and rb w
 350 kΩ. A step between, 1 pF with 200 kΩ, still read −0.0008.
 
 With these values the buffer bench reads rin_kohm = 280 to 321 over the four corners, the clock
-bench reads f_err_ppm = +9.4 (tt), −6.3 (slow_hot), −4.0 (slow_cold) and +25.7 (fast_cold), and the
+bench reads f_err_ppm = +9.7 (tt), −6.4 (slow_hot), −4.0 (slow_cold) and +25.7 (fast_cold), and the
 test-mode bench reads tm_xi_rate_share = +0.0031 at slow_hot. The noise floor at slow_hot is
 −151.4 dBc/Hz, against −152.3 dBc/Hz with 1 pF and 200 kΩ.
