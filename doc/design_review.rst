@@ -176,6 +176,13 @@ is read at VCTRL = 0.88 V. The regulation bench at the first crossing settled at
 VCTRL at 0.832 V and the OTA inputs 0.38 mV apart. The regulation bench at the other four
 crossings and the clock bench at all five were not run.
 
+These figures belong to the first landing. Since then the buffer, the steal device and the
+detector's coupling corner have changed and three blocks are drawn. On the present design only the
+noise bench has run at the five crossings, before the detector's gate resistors were halved:
+pn_floor_dbc −151.2 (ff, 1.62 V, 85 °C), −153.6, −154.5, −150.8 (ss, 1.62 V, 85 °C, low R and C)
+and −151.5 dBc/Hz. The other whole-macro benches wait for a rerun at the crossings, which
+signoff/pending lists.
+
 Cases of the second review
 --------------------------
 
@@ -220,3 +227,118 @@ Cases of the second review
        the envelope decays at less than 5 % of R1/(2·L1).
      - regulation and clock benches, with known-answer tests in tests/test_regulation.py and
        tests/test_measure.py. Fixed.
+
+Findings of the review of the landed design
+-------------------------------------------
+
+A second review read the landed netlists and benches (L1 to L3) and then the amended plan (L4 to
+L7). Figures marked schematic come from ``signoff sim signoff/xo26.toml BENCH --corner CORNER
+--schematic``; the extracted figures of the same benches are in the README's results table, from
+the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, and status
+   * - L1
+     - serious
+     - noise.sp read XI alone and printed −170 dBc/Hz to −173 dBc/Hz. The buffer's own noise at
+       its self-biased point gave −145.3 dBc/Hz to −150.9 dBc/Hz, and its first inverter ran at
+       1.14 µA (slow_cold) to 34.3 µA (fast_cold).
+     - The first stage is four NMOS input units with cascodes, starved at 40 µA by PMOS copies of
+       the mirror's new IBUF output (a 10 µA sink), so its current no longer follows the trip
+       point. The noise bench adds the buffer's input-referred noise, read at the first stage's
+       output over the gain from XI, to XI's own.
+     - noise bench, pn_floor_dbc (schematic): −152.5 tt, −151.4 slow_hot, −154.3 slow_cold,
+       −153.8 fast_cold, of which XI alone gives −170.2 to −172.7. The buffer bench with no signal
+       prints idle_ua 71.1, 69.7, 67.5 and 72.6 µA. Met on the schematic, still an estimate from
+       .noise.
+   * - L2
+     - minor
+     - The clock bench read f and duty while the envelope grew from 300 mV with the integrator at
+       0 V.
+     - The clock bench presets VCTRL and the hold node at the regulated level and the motional
+       current for about 400 mV, and opens its window after 150 cycles, when XI's mean has
+       followed the amplitude. It prints xi_peak_mv and xi_rate_share, and the sustain rule of D5
+       stands.
+     - clock bench (schematic): xi_peak_mv 414.9 tt, 389.7 slow_hot, 389.3 slow_cold, 444.2
+       fast_cold; xi_rate_share +1.18, +0.99, +0.97, +1.92; f_err_ppm −13.8, −3.2, +0.3, −25.4;
+       duty_pct 50.6, 51.0, 50.9, 50.5. The envelope still grows slowly in the window. Closed.
+   * - L3
+     - minor
+     - At slow_hot in the start-up state the group cascodes kept 24 mV above saturation.
+     - R_LS is shortened from 50 µm to 42 µm (about 43 kΩ), which lowers XO at start-up by
+       92 mV.
+     - core bench (schematic, device probes): cascode margin 372 mV tt, 114 mV slow_hot, 163 mV
+       slow_cold, 634 mV fast_cold, and 108 mV to 508 mV at the five crossings. Crest headroom,
+       regulation bench vds_crest_mv (schematic): 318 mV tt, 399 mV slow_hot, 430 mV slow_cold,
+       220 mV fast_cold; with a 15 Ω crystal 312, 376, 434 and 238 mV. Closed.
+   * - L4
+     - serious
+     - With the first stage's current forced, a plain second inverter no longer trips at the
+       first stage's bias, and duty fell to 42 % to 45 %.
+     - The first gate is biased through 350 kΩ from a replica of one input unit, and the cascode
+       gates have a bias branch of their own, because sharing the replica's node cut duty to
+       44 % at 600 mV (doc/failures/buffer_bias_recovery.rst).
+     - clock bench duty_pct above; buffer bench duty from 70 mV to 600 mV: 49.1 % to 50.6 % at the
+       four corners; the duty_mc row, 30 samples at slow_cold of the buffer_duty bench: 48.2 % to
+       50.9 %. Closed.
+   * - L5
+     - minor
+     - The kit's devices show an effective γ near 2 at 27 MHz, so a starved stage at slow_cold
+       might stay short of −150 dBc/Hz.
+     - The input units have 20 µm² of gate for 1/f noise, and the copies' gates are filtered by
+       536 kΩ and about 0.85 pF.
+     - noise bench as L1: slow_cold gives −154.3 dBc/Hz on the schematic, so no attempts had to
+       be recorded. Met.
+   * - L6
+     - serious
+     - XI's mean closes a second path around the amplitude loop, about four times stronger with a
+       15 Ω crystal.
+     - At slow_hot a 15 Ω crystal needed the core current below what the steal device left at
+       the OTA's highest output, so the steal device became a low-threshold device of the same
+       size, and the detector's coupling corner moved from 2.7 MHz to 5.4 MHz
+       (doc/failures/steal_range_15_ohm.rst).
+     - regulation_15 bench and row (project's own, 300 mV to 600 mV, flat and balanced); on the
+       schematic before the corner moved: 408.9 mV tt, 397.1 mV slow_hot, 393.7 mV slow_cold,
+       430.4 mV fast_cold, OTA inputs within 0.5 mV. The model's part (loop_ring) is open with
+       the model.
+   * - L7
+     - minor
+     - Long regulation runs approach signoff's 30-minute limit and the CI aim.
+     - Both regulation benches run at 100 points a cycle (the tt amplitude moved from 408.8 mV to
+       408.6 mV), the mirror is drawn with two fingers a unit so that its extracted netlist has
+       147 transistors instead of 314, and the 15 Ω loop is a bench of its own. The extracted
+       netlists still make a regulation run about twice as long as the schematic.
+     - CI time printed by .ci/run (README). The model's compression runs are open with the model.
+
+Mismatch
+--------
+
+Rows of the project's own configuration, with fixed seeds, judged in CI on the extracted core,
+mirror and detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench and corners
+     - Samples
+     - Lowest to highest
+   * - negr_test_mc, 90 Ω to 270 Ω
+     - negr, slow_hot and fast_cold
+     - 30
+     - see the README
+   * - set_point_mc, 300 mV to 600 mV
+     - detector, slow_hot and fast_cold
+     - 30
+     - see the README
+   * - duty_mc, 45 % to 55 %
+     - buffer_duty, slow_cold
+     - 30
+     - see the README

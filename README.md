@@ -7,8 +7,10 @@ mismatch. An amplitude loop then holds XI near 400 mV peak. A test pin (TM) cuts
 current to one third, so that production test can screen every die for margin.
 
 The five analog blocks are hand-written SPICE subcircuits in `xo26/`, sized from gm/Id tables that
-`gmid/gmid.py` generates from the PDK's models. The real-number model, the self-test logic that
-raises clk_good, the layout and the datasheet are not built yet (see signoff/pending).
+`gmid/gmid.py` generates from the PDK's models. The core, the mirror and the detector are drawn by
+short klayout.db scripts in `layout/`, and every whole-macro bench simulates their extracted
+netlists. The real-number model, the self-test logic that raises clk_good and the datasheet are
+not built yet (see signoff/pending).
 
 ## Block diagram
 
@@ -16,9 +18,9 @@ raises clk_good, the layout and the datasheet are not built yet (see signoff/pen
  VDD ────┬──────────────────┬────────────────────────────────┬────────────┐
          │                  │                                │            │
  IREF ──► mirror ── IB ───► XO ◄── core (M1, Ca, Cb) ──► XI ─┼──► buffer ──► CLK
- TM ────►  │   ▲            │                             │  │
+ TM ────►  │   ▲            │                             │  │       ▲
            │   └── VCTRL ◄─ OTA + R_z + C_int ◄─ VDET, VREF ─ detector + replica
-           └── ILS, IDB, IOTA bias sinks
+           └── ILS, IDB, IOTA, IBUF bias sinks ─────────────────────┘
 ```
 
 The core branch of the mirror gives 300 µA at start-up. The detector's peak follower and its replica
@@ -47,6 +49,26 @@ the model yet.
 | tm_clock: test-mode XI cycles without a full CLK pulse | 0 | 0 | 0 | 0 | 0 | met |
 | startup, loop_ring, model_agree (model) | | | | | | not built |
 | logic_bench, logic_reset, flow_drc, flow_setup, flow_hold (self-test logic) | | | | | | not built |
+
+## Layout
+
+The core, the mirror and the detector are drawn with `klayout.db` by the scripts in `layout/`,
+which share one module of the four kit devices (`layout/devices.py`: nfet_01v8 and pfet_01v8 in
+fingers, res_high_po segments of 0.35 µm, cap_mim_m3_1 tiles of at most 40 µm). `make layout`
+writes build/gds/CELL.gds; GDS is built in CI and never committed. `layout/devtest.py` draws one of
+each device, and `signoff run layout/devtest.toml --only drc,lvs` checks the module outside CI.
+Each drawn block has a configuration of its own (signoff/xo_core.toml, xo_mirror.toml,
+xo_detector.toml) that checks DRC in the KLayout and Magic decks, LVS, capacitance extraction and
+one row on the block alone.
+
+| Block | Area (µm²) | Budget (µm²) | Matching | Picture |
+|---|---|---|---|---|
+| core | 16,718 | 40,000 | M1's 20 fingers in one row in a VSS ring, Ca and Cb tiles placed symmetrically on the XI and XO sides | doc/layout_core.png |
+| mirror | 12,838 | 15,000 | 30 core units and 4 masters of two fingers each in a 5 by 7 common-centroid array, groups A, B and C point-symmetric about the core master, dummies on every edge, cascodes and sinks in rows of their own | doc/layout_mirror.png |
+| detector | 8,999 | 20,000 | detector and replica followers ABBA between dummies, set-point and gate resistors ABBA, hold and filter capacitors side by side | doc/layout_detector.png |
+
+Magic extracts every finger as a device of its own, so the extracted netlists are larger than the
+schematics, and a regulation run takes about twice as long on them.
 
 ## Use
 
@@ -77,10 +99,10 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 | Block | File | Ports | Function |
 |---|---|---|---|
 | core | xo26/xo_core.spice | XI XO ILS VSS | M1 (280/0.5 µm), R_LS level shift and R_B gate bias, Ca and Cb as MIM tiles |
-| mirror | xo26/xo_mirror.spice | IREF TM VCTRL IB ILS IDB IOTA VDD VSS | low-voltage cascode mirror of 10 µA units, 30 units to the core, steal device on VCTRL, test-mode cut |
+| mirror | xo26/xo_mirror.spice | IREF TM VCTRL IB ILS IDB IOTA IBUF VDD VSS | low-voltage cascode mirror of 10 µA units, 30 units to the core, low-threshold steal device on VCTRL, test-mode cut, bias sinks |
 | detector | xo26/xo_detector.spice | XI VDET VREF IDB VDD VSS | AC-coupled source-follower peak detector, replica and resistor-tracking set point |
 | OTA | xo26/xo_ota.spice | INP INN VCTRL IBIAS VDD VSS | five-transistor OTA, PMOS input, R_z in series with C_int (20 pF) |
-| buffer | xo26/xo_buffer.spice | XI CLK VDD VSS | AC-coupled self-biased inverter and two drive stages |
+| buffer | xo26/xo_buffer.spice | XI CLK IBUF VDD VSS | AC-coupled cascoded NMOS stage starved at 40 µA from IBUF, gate biased from a replica, three inverters to CLK |
 
 xo26/xo26.spice connects them. The crystal (Butterworth-Van Dyke, L1 9.4 mH, C1 4 fF, R1 60 Ω,
 C0 2 pF) and the board (1 pF across the pins, 2 pF from each pin to VSS) are bench models in
@@ -90,12 +112,14 @@ benches/crystal.spice.
 
 At power-up C_int is at 0 V, so the core gets its full 300 µA. The bias settles within 20 µs, the
 amplitude grows at (Rn − R1)/(2·L1), and the OTA raises VCTRL until the detector and the replica
-balance, near 400 mV at XI.
+balance, near 400 mV at XI. VCTRL then sits near 0.75 V with a 60 Ω crystal and near 0.85 V
+with a 15 Ω one.
 
 With TM high, two of the three groups of core units are cut at their cascode gates, and the loop
 winds VCTRL down to 0 V. The oscillation then limits itself with a 60 Ω crystal. The clock_tm
-bench starts XI at 216 mV to 247 mV over the corners, where the envelope still grows, so the
-self-limited level lies above that, and the buffer bench squares XI down to 70 mV.
+bench starts XI at about 196 mV at slow_hot (the lowest of the four corners), where the envelope
+still grows, so the self-limited level lies above that, and the buffer bench squares XI down to
+70 mV.
 
 The margin screen is a start from rest with TM high. The tester powers the die up with TM already
 high and reads clk_good 10 ms later. By hand estimate, a good die at the budgeted 110 Ω of
@@ -109,13 +133,19 @@ decays only with the crystal's own time constant, and clk_good stays high for mi
 | Bench | Runs | Figures |
 |---|---|---|
 | benches/negr.sp | AC probe in place of the motional arm, start-up bias, normal and test mode | rn_ohm, rn_test_ohm |
-| benches/clock.sp | 12 µs on the crystal at 1,000 points a cycle, motional current preset | f_err_ppm, duty_pct (only while sustained) |
-| benches/regulation.py | one closed-loop run of 4,300 cycles at 200 points a cycle, judged over the last 300 | xi_peak_mv (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv |
+| benches/clock.sp | 17 µs on the crystal at 1,000 points a cycle, VCTRL, hold node and motional current preset near the regulated point, judged after 150 cycles | xi_peak_mv, xi_rate_share, f_err_ppm, duty_pct (the last two only while sustained) |
+| benches/regulation.py | one closed-loop run of 4,300 cycles at 100 points a cycle, judged over the last 300 | xi_peak_mv (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv, vds_crest_mv |
+| regulation_15 (the same script) | a 15 Ω crystal, 5,300 cycles from a VCTRL preset of 0.86 V | as regulation |
 | benches/powerup.sp | 10 µs supply ramp, motional arm damped to 2 kΩ | settle_us |
-| benches/noise.sp | .noise at the start-up operating point, an estimate | pn_floor_dbc |
+| benches/noise.sp | .noise at the start-up operating point, an estimate, XI and the buffer's input-referred noise | pn_floor_dbc, xi_floor_dbc, buffer_floor_dbc |
 | benches/clock_tm.sp | test mode at the self-limited level | tm_missing_pulses, tm_xi_rate_share |
+| benches/buffer_duty.sp | the buffer alone at 400 mV, for mismatch samples | duty_pct |
+| benches/detector.sp | the detector alone: DC output against amplitude, loop margins at rest | a_set_mv, bias_pm_deg, diode_pm_deg |
+| benches/core_rn.sp | the core alone at its start-up bias from ideal sources | rn_ohm |
+| benches/mirror_ib.sp | the mirror alone, IB held at 1.1 V, TM low and high | ib_ua, ib_test_ua |
 
-Block benches (buffer, ota, detector, core, mirror) are listed in the configuration and run with
+The other block benches (buffer, ota, core, mirror) are listed in the configuration and run with
 `signoff sim signoff/xo26.toml BENCH --corner CORNER`. benches/crossings.toml holds five further
-corners that the supply, temperature and process ranges allow, for the same benches outside CI. The design review and its runs are in
-doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
+corners that the supply, temperature and process ranges allow, for the same benches outside CI.
+The design review and its runs are in doc/design_review.rst, and each design failure met so far
+has a note in doc/failures/.
