@@ -315,7 +315,9 @@ the CI run.
        408.6 mV), the mirror is drawn with two fingers a unit so that its extracted netlist has
        147 transistors instead of 314, and the 15 Ω loop is a bench of its own. The extracted
        netlists still make a regulation run about twice as long as the schematic.
-     - CI time printed by .ci/run (README). The model's compression runs are open with the model.
+     - CI time printed by .ci/run: 58 min 22 s on a fresh clone, far over the 30-minute aim,
+       with each extracted regulation run taking 25 to 40 minutes under the full load. Open, and
+       the model's compression runs are open with the model.
 
 Mismatch
 --------
@@ -333,12 +335,15 @@ mirror and detector.
    * - negr_test_mc, 90 Ω to 270 Ω
      - negr, slow_hot and fast_cold
      - 30
-     - see the README
+     - 133.0 Ω to 143.4 Ω (slow_hot), 226.9 Ω to 247.6 Ω (fast_cold)
    * - set_point_mc, 300 mV to 600 mV
      - detector, slow_hot and fast_cold
      - 30
-     - see the README
+     - 387.3 mV to 449.0 mV (slow_hot), 417.1 mV to 503.3 mV (fast_cold)
    * - duty_mc, 45 % to 55 %
      - buffer_duty, slow_cold
      - 30
-     - see the README
+     - 48.2 % to 50.9 %
+
+The figures come from the CI run of ``signoff run signoff/xo26.toml`` named in the README. The
+negr_mc row (100 samples at slow_hot) gave 354.4 Ω to 377.9 Ω there.

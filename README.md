@@ -29,26 +29,59 @@ their difference onto C_int and can only steal current from the core branch.
 
 ## Results
 
-Figures from the schematic at the four corners of the specification, made by
-`signoff sim signoff/xo26.toml BENCH --corner CORNER`; the same benches run in CI under
-`signoff run signoff/xo26.toml`. A run of `.ci/run` on a fresh clone gave the same figures (its
-spec/table.md) and ended in SIGNOFF OPEN. No figure is from an extracted layout or from
-the model yet.
+Each cell gives the schematic figure and then the extracted one (core, mirror and detector drawn
+and extracted, OTA and buffer as schematics). The extracted figures come from the CI run of
+`signoff run signoff/xo26.toml` on a fresh clone (58 min 22 s on 8 cores, ended in SIGNOFF FAIL
+because the amplitude row was unmet and not yet listed in signoff/pending, and a fault patch no
+longer applied to the top level; the row is listed since and the patch follows the top level). Schematic figures marked A come from `signoff sim signoff/xo26.toml BENCH
+--corner CORNER --schematic` on the present design; those marked B come from the same command on
+the design before the detector's gate resistors were halved (the coupling corner moved from
+2.7 MHz to 5.4 MHz), which does not enter the start-up bias of negr, noise and powerup.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| negr: negative resistance, start-up (Ω) | ≥ 300 | 465.2 | 376.7 | 461.3 | 539.7 | met on the schematic, layout not drawn |
-| negr_mc: lowest of 100 mismatch samples (Ω) | ≥ 180 at slow_hot | | 366.9 | | | met on the schematic, layout not drawn |
-| negr_test: test mode (Ω) | 90 to 270 | 189.2 | 145.2 | 190.8 | 248.5 | met |
-| main_tt, main: clock frequency error (ppm) | ± 50 | +10.4 | −5.8 | +0.2 | +29.2 | met |
-| duty: buffered clock (%) | 45 to 55 | 50.1 | 51.0 | 47.6 | 49.1 | met |
-| amplitude: regulated XI peak (mV) | 300 to 600 | 408.8 | 396.9 | 393.7 | 430.9 | met |
-| idd: supply current, regulated (mA) | ≤ 0.6 at tt | 0.242 | | | | met |
-| bias_startup: settling after the supply ramp (µs) | ≤ 200 | 12.0 | 16.3 | 17.3 | 9.1 | met |
-| pn_floor: phase-noise floor at 1 MHz, estimate from .noise (dBc/Hz) | ≤ −150, stretch | −170.9 | −172.2 | −172.8 | −170.2 | met, an estimate |
-| tm_clock: test-mode XI cycles without a full CLK pulse | 0 | 0 | 0 | 0 | 0 | met |
+| negr: negative resistance, start-up (Ω) | ≥ 300 | 463.5 B / 446.0 | 382.8 B / 367.2 | 463.5 B / 446.3 | 539.0 B / 523.2 | met on the extracted blocks |
+| negr_mc: lowest of 100 mismatch samples (Ω) | ≥ 180 at slow_hot | | / 354.4 | | | met |
+| negr_test: test mode (Ω) | 90 to 270 | 188.2 B / 178.3 | 144.4 B / 137.0 | 189.8 B / 180.4 | 247.8 B / 234.3 | met |
+| main_tt, main: clock frequency error (ppm) | ± 50 | −13.8 B / +9.7 | −3.2 B / −6.5 | +0.3 B / −4.1 | −25.4 B / +25.7 | met |
+| duty: buffered clock (%) | 45 to 55 | 50.6 B / 50.7 | 51.0 B / 50.9 | 50.9 B / 50.8 | 50.5 B / 50.6 | met |
+| amplitude: regulated XI peak (mV) | 300 to 600 | 422.3 A / 432.0 | 407.1 A / not balanced | 405.4 A / not balanced | 449.1 A / 456.1 | unmet on the extracted blocks at slow_hot and slow_cold, pending |
+| idd: supply current, regulated (mA) | ≤ 0.6 at tt | 0.299 A / 0.308 | | | | met |
+| bias_startup: settling after the supply ramp (µs) | ≤ 200 | 11.7 B / 11.9 | 15.2 B / 15.5 | 16.0 B / 16.4 | 8.9 B / 9.1 | met |
+| pn_floor: phase-noise floor at 1 MHz, estimate from .noise, XI and buffer (dBc/Hz) | ≤ −150, stretch | −152.5 B / −152.5 | −151.4 B / −151.4 | −154.3 B / −154.3 | −153.8 B / −153.8 | met, an estimate |
+| tm_clock: test-mode XI cycles without a full CLK pulse | 0 | 0 B / 0 | 0 B / 0 | 0 B / 0 | 0 B / 0 | met |
 | startup, loop_ring, model_agree (model) | | | | | | not built |
 | logic_bench, logic_reset, flow_drc, flow_setup, flow_hold (self-test logic) | | | | | | not built |
+
+At slow_hot and slow_cold the extracted loop was still integrating at the end of the bench's
+4,000 settling cycles (OTA inputs 1.31 mV and 1.71 mV apart against the 1 mV limit, envelope
+flat), because the extracted detector sets the amplitude about 3 % higher than the schematic and
+VCTRL starts farther from its balance. The clock frequency moves by up to 51 ppm from schematic to
+extracted at fast_cold, upwards although extraction adds capacitance on XI and XO (negr reads
+7.31 pF against 7.64 pF at tt); the cause is not found yet. The extracted core reads 2 % to 4 %
+less Rn, because Magic adds the met4-over-met3 capacitance under every MIM plate, about 0.4 pF on
+XI and 0.5 pF on XO.
+
+Rows of the project's own configuration, extracted, from the same CI run:
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| regulation_15: XI peak with a 15 Ω crystal, flat and balanced (mV) | 300 to 600 | 423.0 A / 432.1 | 397.1 B / 417.9 | 393.7 B / 414.1 | 430.4 B / 456.7 |
+| tm_level: test-mode envelope rate at the preset | ≥ 0 | 0.184 | 0.074 | 0.102 | 0.292 |
+| negr_test_mc: 30 samples (Ω) | 90 to 270 | | 133.0 to 143.4 | | 226.9 to 247.6 |
+| set_point_mc: detector set point, 30 samples (mV) | 300 to 600 | | 387.3 to 449.0 | | 417.1 to 503.3 |
+| duty_mc: buffer duty at 400 mV, 30 samples (%) | 45 to 55 | | | 48.2 to 50.9 | |
+
+Block configurations, each with its own DRC, LVS and rows (`signoff run signoff/CELL.toml`, all
+SIGNOFF PASS in the same CI run; schematic figures from `signoff sim ... --schematic`):
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| core_rn: core alone at 300 µA (Ω) | ≥ 300 | 473.8 / 458.5 | 395.5 / 381.1 | 483.1 / 468.2 | 547.6 / 535.5 |
+| mirror_ib: core current, TM low (µA) | 270 to 330 | 302.0 / 302.0 | 300.3 / 300.3 | 294.5 / 294.5 | 303.6 / 303.6 |
+| mirror_ib_test: core current, TM high (µA) | 90 to 110 | 100.7 / 100.7 | 100.1 / 100.1 | 98.2 / 98.2 | 101.2 / 101.2 |
+| set_point: detector alone (mV) | 300 to 600 | / 430.2 | / 415.4 | / 412.7 | / 455.0 |
+| bias_loop_margin, diode_loop_margin (°) | ≥ 45 | / 82.9, 74.9 | / 83.9, 76.7 | / 83.7, 69.0 | / 81.3, 72.4 |
 
 ## Layout
 
@@ -75,7 +108,8 @@ schematics, and a regulation run takes about twice as long on them.
     make run     # the whole macro at tt: clock and regulation benches, printing their figures
     make test    # what CI runs: gm/Id tables, unit tests, signoff run on every configuration
 
-`make run CORNER=slow_hot` runs another corner. A regulation run takes about 8 minutes of one core.
+`make run CORNER=slow_hot` runs another corner. A regulation run takes about 10 minutes of one core on the schematic and about twice that on
+the extracted blocks.
 `make gmid` regenerates the committed gm/Id tables and their chart, doc/gmid.png.
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest
