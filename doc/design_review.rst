@@ -48,7 +48,9 @@ Findings of the first review
        res_high_po, so the drop tracks the resistor corner.
      - detector bench (DC output against sine amplitude, 0 to 600 mV): set point 406.9 mV tt,
        394.9 mV slow_hot, 392.1 mV slow_cold, 428.3 mV fast_cold; gain 0.720, 0.699, 0.716,
-       0.705. At the five crossings the set point is 392.9 mV to 422.5 mV. Closed.
+       0.705. At the five crossings the set point is 392.9 mV to 422.5 mV. Closed. With the resistors at
+       0.35 µm, the coupling corner at 5.4 MHz and the block drawn, the detector's own
+       configuration gives 430.2, 415.4, 412.7 and 455.0 mV on the extracted netlist (CI run).
    * - D4
      - serious
      - The power-up deck held the crystal, so at fast_cold the ramp seeded a growing oscillation

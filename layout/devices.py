@@ -456,3 +456,10 @@ def mim_array(cell, x, y, w, l, columns, rows, spacing=1.0, margin=0.20):
     capm = db.DBox(x, y, x + columns * w + (columns - 1) * spacing, y + rows * l + (rows - 1) * spacing)
     bottom = rect_box(cell, "met3", grow(capm, margin))
     return {"tops": tops, "bottom": bottom, "bbox": bottom}
+
+
+def diode(cell, device):
+    """Gate pad strapped to the drain bar on met1."""
+    pad, bar = device["gate"][0], device["drain"]
+    rect(cell, "met1", pad.left, pad.bottom, pad.right, bar.top)
+    rect(cell, "met1", pad.left, bar.bottom, bar.right, bar.top)

@@ -101,15 +101,9 @@ def bottom_to(device, rail):
     dev.rect(top, "met1", bar.left, rail.top - 0.1, bar.right, bar.bottom + 0.1)
 
 
-def diode(device):
-    pad, bar = device["gate"][0], device["drain"]
-    dev.rect(top, "met1", pad.left, pad.bottom, pad.right, bar.top)
-    dev.rect(top, "met1", pad.left, bar.bottom, bar.right, bar.top)
-
-
 def tie(device, rail):
     """Dummy with gate, drain and source on the rail below it."""
-    diode(device)
+    dev.diode(top, device)
     bottom_to(device, rail)
     pad = device["gate"][0]
     dev.rect(top, "met1", pad.left, rail.top - 0.1, pad.right, pad.top)
@@ -190,7 +184,7 @@ for name in ("sink_dummy_left", "sink_dummy_right", "follower_dummy_left", "foll
     tie(n_row[name], n_rail)
 for name in ("xm1", "xmnd", "xmsd", "xmsr"):
     bottom_to(n_row[name], n_rail)
-diode(n_row["xmnd"])
+dev.diode(top, n_row["xmnd"])
 
 vdd_y = n_row["xmf"]["source"].center().y
 for name in ("xmf", "xmdet_a", "xmrep_a", "xmrep_b", "xmdet_b"):
@@ -248,7 +242,7 @@ for name in ("copy_dummy_left", "copy_dummy_right"):
     tie(p_row[name], p_rail)
 for name in ("xmpa", "xmpb", "xmpn", "xmp1", "xmpd"):
     bottom_to(p_row[name], p_rail)
-diode(p_row["xmpd"])
+dev.diode(top, p_row["xmpd"])
 p_top = max(device["drain"].top for device in p_row.values())
 well_top = p_y + max(params["w"] for _, (_, params), _ in P_ROW) + 0.5
 dev.rect(top, "nwell", left - 0.5, p_y - 1.5, p_right + 0.5, well_top)

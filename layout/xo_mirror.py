@@ -93,15 +93,9 @@ def drain_to(device, y):
     return bar.center().x
 
 
-def diode(device):
-    pad, bar = device["gate"][0], device["drain"]
-    dev.rect(top, "met1", pad.left, pad.bottom, pad.right, bar.top)
-    dev.rect(top, "met1", pad.left, bar.bottom, bar.right, bar.top)
-
-
 def tie(device, rail):
     """Dummy with gate and drain on its source rail."""
-    diode(device)
+    dev.diode(top, device)
     pad = device["gate"][0]
     dev.rect(top, "met1", pad.left, rail.bottom, pad.right, pad.top)
 
@@ -184,7 +178,7 @@ drop("TM", gate_to(cascodes["xpinv"], height["TM"]), height["TM"])
 drop("TMB", drain_to(cascodes["xpinv"], height["TMB"]), height["TMB"])
 drop("TMB", gate_to(cascodes["xpoff"], height["TMB"]), height["TMB"])
 drop("VPCT", drain_to(cascodes["xpoff"], height["VPCT"]), height["VPCT"])
-diode(cascodes["xpvc"])
+dev.diode(top, cascodes["xpvc"])
 drop("VPC", gate_to(cascodes["xpvc"], height["VPC"]), height["VPC"])
 for name, source, gate, drain in (("xpc0", "PA", "VPC", "IREF"), ("xpc2", "PB2", "VPC", "NC"),
                                   ("xpc3", "PA2", "VPC", "PD2"), ("xpca", "GA", "VPC", None),
@@ -232,7 +226,7 @@ dev.rect_box(top, "lvtn", dev.grow(sinks["xnst"]["diff"], 0.18, 0.36))
 for name in ("dummy_left", "dummy_right"):
     tie(sinks[name], vss)
 for name in ("xnc", "xnb"):
-    diode(sinks[name])
+    dev.diode(top, sinks[name])
 for name, gate, drain in (("xnls", "NG", None), ("xndb", "NG", None), ("xnc", "NC", None), ("xnb", "NG", None),
                           ("xncc", "NC", "PD2"), ("xnota", "NG", None), ("xnbuf", "NG", None), ("xnvc", "NG", "VPC")):
     device = sinks[name]
