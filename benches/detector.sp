@@ -1,25 +1,7 @@
 xo_detector transfer: dc output against sine amplitude at xi
 .include ../xo26/xo_detector.spice
-.param amp=0 fxo=26e6 rsrc=440 cload=14p probe_y=0 probe_x=0 probe_d2=0 probe_pg=0
-.param vsrc_amp={amp*sqrt(1+(2*3.14159265*fxo*rsrc*cload)**2)}
-
-vdd vdd 0 {vdd}
-
-* xi through the core's source impedance and load
-vsig sig 0 dc 0.4 ac 1 sin(0.4 {vsrc_amp} {fxo})
-rsrc sig xi {rsrc}
-cload xi 0 {cload}
-vmeas xi xipin 0
-
-* idb sink of the mirror
-iidb idb 0 10u
-ridb idb 0 10meg
-
-xdut xipin vdet vref idb vdd 0 xo_detector
-
-* ota inputs, lighter than the real pair so that the ripple is not understated
-cdet vdet 0 50f
-cref vref 0 50f
+.include detector_drive.spice
+.param probe_y=0 probe_x=0 probe_d2=0 probe_pg=0
 
 * test currents at both ends of the two bias loops, off unless a loop run sets them
 iprobe_y 0 xdut.y dc 0 ac {probe_y}

@@ -34,6 +34,9 @@ xheld inp inn held ibiash vddh 0 xo_ota
 .control
 * vctrl at balance and at the ends of the steal range
 let mid = 0.88
+* ends of the regulated range, 60 ohm crystal at the low end and 15 ohm at the high end
+let regulated_low = 0.73
+let regulated_high = 0.89
 let bottom = 0.5
 let top = 1.0
 alter vhold dc = $&mid
@@ -43,6 +46,7 @@ set levels = ( 280 320 )
 let gain_list = vector(2)
 let gm_list = vector(2)
 let offset_list = vector(2)
+let range_list = vector(2)
 let bottom_list = vector(2)
 let top_list = vector(2)
 let margin_list = vector(2)
@@ -64,6 +68,9 @@ foreach level $levels
   meas dc bottom_v when v(vctrl)=$&bottom
   meas dc top_v when v(vctrl)=$&top
   meas dc slope_vv find slope when v(vctrl)=$&mid
+  meas dc low_v when v(vctrl)=$&regulated_low
+  meas dc high_v when v(vctrl)=$&regulated_high
+  let range_list[k] = 1e3*max(abs(low_v), abs(high_v))
   meas dc gm_s find transconductance when i(vhold)=0
   set balance = "$&input_v"
   let offset_list[k] = 1e3*input_v
@@ -82,6 +89,8 @@ foreach level $levels
   let shown_top = top_list[k]
   let shown_margin = margin_list[k]
   echo "offset_{$level}_mv = $&shown_offset"
+  let shown_range = range_list[k]
+  echo "offset_range_{$level}_mv = $&shown_range"
   echo "offset_top_{$level}_mv = $&shown_top"
   echo "tail_margin_{$level}_mv = $&shown_margin"
 
@@ -104,13 +113,14 @@ end
 let gain_db = vecmin(gain_list)
 let gm_us = vecmin(gm_list)
 let offset_mv = vecmax(abs(offset_list))
+let offset_range_mv = vecmax(range_list)
 let offset_bottom_mv = vecmax(abs(bottom_list))
 let offset_top_mv = vecmax(abs(top_list))
 let tail_margin_mv = vecmin(margin_list)
 let vctrl_min_v = vecmax(low_list)
 let vctrl_max_v = vecmin(high_list)
 let idd_ua = vecmax(idd_list)
-print gain_db gm_us offset_mv offset_bottom_mv offset_top_mv tail_margin_mv
+print gain_db gm_us offset_mv offset_range_mv offset_bottom_mv offset_top_mv tail_margin_mv
 print vctrl_min_v vctrl_max_v idd_ua
 
 * vctrl impedance at balance, mid common mode

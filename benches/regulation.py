@@ -12,19 +12,38 @@ import numpy as np
 import xomeasure as xm
 
 ROOT = Path(__file__).resolve().parent.parent
-POINTS_PER_CYCLE = 200
-SETTLE_CYCLES = 4000
+POINTS_PER_CYCLE = 100
+SETTLE_CYCLES = 600
+SETTLE_UNKNOWN = 4000
 WINDOW_CYCLES = 300
 FLAT_SHARE = 0.05
 BALANCE_MV = 1.0
 R1 = xm.R1
 
-# presets near the typical operating point; the loop settles the rest within SETTLE_CYCLES
+# settled state of the extracted blocks by crystal and corner: VCTRL and hold node (V), peak
+# motional current (mA), XI, ILS and XO means (V), read late in runs of this circuit from near
+# these values (cycles 300 to 700, at fast_cold 1,500 to 2,000). A preset this close lets the loop settle in a few hundred
+# cycles, where from the defaults it rings for thousands.
+PRESETS = {
+    (60.0, "tt"): (0.7413, 1.2835, 0.2964, 0.2964, 0.7268),
+    (60.0, "slow_hot"): (0.7421, 1.3140, 0.3053, 0.3052, 0.7936),
+    (60.0, "slow_cold"): (0.7658, 1.3044, 0.3688, 0.3677, 0.8281),
+    (60.0, "fast_cold"): (0.7325, 1.2804, 0.2909, 0.2910, 0.6608),
+    (15.0, "tt"): (0.8453, 1.2785, 0.2265, 0.2276, 0.6540),
+    (15.0, "slow_hot"): (0.8799, 1.3107, 0.2290, 0.2227, 0.7039),
+    (15.0, "slow_cold"): (0.8684, 1.2987, 0.3060, 0.3040, 0.7618),
+    (15.0, "fast_cold"): (0.8086, 1.2736, 0.2309, 0.2316, 0.5988),
+}
+
+# process and temperature of the table's corners; another corner starts from the state of the
+# nearest one of its process, or else from the defaults below, and settles for SETTLE_UNKNOWN
+TABLE_CORNERS = {"tt": ("tt", 27.0), "slow_hot": ("ss", 85.0), "slow_cold": ("ss", -40.0), "fast_cold": ("ff", -40.0)}
+HOLD_PRESET = {60.0: 0.76, 15.0: 0.86}
 AMPLITUDE_PRESET = 0.40
-HOLD_PRESET = 0.76
 MOTIONAL_PER_VOLT = 2.87e-3
 
 HOLD_NODE = "v(xdut.xota.hold)"
+DETECTOR_HOLD = "v(xdut.xdetector.sd)"
 COLUMNS = ["time", "v(xi)", "v(xo)", "v(xdut.ils)", "v(xdut.vdet)", "v(xdut.vref)",
            "v(xdut.vctrl)", HOLD_NODE, "i(vdd)"]
 
@@ -47,11 +66,34 @@ def ngspice(folder, name):
         raise SimulationError(f"ngspice failed, see {folder / name}.log")
 
 
-def loop_deck(header, netlist, vdd, data, r1=R1, hold=HOLD_PRESET, settle=SETTLE_CYCLES, points=POINTS_PER_CYCLE):
-    period = 1 / xm.load_freq()
-    step = period / points
-    start = settle * period
-    stop = (settle + WINDOW_CYCLES) * period
+def nearest(corner, process, temp):
+    """The table corner whose state a run starts from, or None."""
+    if corner in TABLE_CORNERS:
+        return corner
+    same = [(abs(known_temp - temp), name) for name, (known_process, known_temp) in TABLE_CORNERS.items()
+            if known_process == process and temp is not None]
+    return min(same)[1] if same else None
+
+
+def preset(r1, corner, process="", temp=None, hold=None, settle=None):
+    """Initial state and settling cycles of a run; arguments override the table."""
+    known = nearest(corner, process, temp)
+    if (r1, known) in PRESETS:
+        table_hold, motional_ma, xi, ils, xo = PRESETS[(r1, known)]
+        state = {"hold": table_hold, "motional": motional_ma * 1e-3,
+                 "means": {"v(xi)": xi, "v(xdut.ils)": ils, "v(xo)": xo},
+                 "settle": SETTLE_CYCLES if known == corner else SETTLE_UNKNOWN, "source": known}
+    else:
+        state = {"hold": HOLD_PRESET.get(r1, HOLD_PRESET[R1]), "motional": MOTIONAL_PER_VOLT * AMPLITUDE_PRESET,
+                 "means": {}, "settle": SETTLE_UNKNOWN, "source": None}
+    if hold is not None:
+        state["hold"] = hold
+    if settle is not None:
+        state["settle"] = settle
+    return state
+
+
+def circuit(header, netlist, vdd, r1, motional):
     return f"""regulation: xo26 on the crystal with the amplitude loop closed
 .include "{header}"
 .include "{netlist}"
@@ -65,10 +107,41 @@ vtm tmdrive 0 0
 rtm tmdrive tm 1k
 xdut vdd 0 xi xo iref tm clk xo26
 cclk clk 0 200f
-xcrystal xi xo crystal r1={r1} i0={MOTIONAL_PER_VOLT * AMPLITUDE_PRESET:.4e}
+xcrystal xi xo crystal r1={r1} i0={motional:.5e}
 xboard xi xo 0 board
+"""
 
-.ic v(xdut.vctrl)={hold} {HOLD_NODE}={hold}
+
+def rest_deck(header, netlist, vdd, r1):
+    return circuit(header, netlist, vdd, r1, 0) + f"""
+.control
+op
+print v(xdut.vdet) v(xdut.vref) {DETECTOR_HOLD}
+.endc
+.end
+"""
+
+
+def detector_preset(log):
+    """Detector output at balance, its hold node one set-point drop above, from the rest point."""
+    values = {}
+    for name in ("v(xdut.vdet)", "v(xdut.vref)", DETECTOR_HOLD):
+        found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+        if not found:
+            raise SimulationError(f"the rest point lacks {name}")
+        values[name] = float(found.group(1))
+    drop = values[DETECTOR_HOLD] - values["v(xdut.vdet)"]
+    return {"v(xdut.vdet)": values["v(xdut.vref)"], DETECTOR_HOLD: values["v(xdut.vref)"] + drop}
+
+
+def loop_deck(header, netlist, vdd, data, r1, settle, points, motional, initial):
+    period = 1 / xm.load_freq()
+    step = period / points
+    start = settle * period
+    stop = (settle + WINDOW_CYCLES) * period
+    conditions = " ".join(f"{node}={value:.5g}" for node, value in initial.items())
+    return circuit(header, netlist, vdd, r1, motional) + f"""
+.ic {conditions}
 .tran {step:.4e} {stop:.6e} {start:.6e} {step:.4e}
 
 .control
@@ -130,11 +203,12 @@ def report(figures):
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--r1", type=float, default=R1, help="motional resistance of the crystal, ohm")
-    parser.add_argument("--hold", type=float, default=HOLD_PRESET, help="VCTRL and hold node preset, V")
-    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="cycles before the judged window")
+    parser.add_argument("--hold", type=float, help="VCTRL and hold node preset, V (default: the table's)")
+    parser.add_argument("--settle", type=int, help="cycles before the judged window (default: by preset)")
     parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE, help="time steps a cycle")
     options = parser.parse_args(argv)
-    if options.r1 <= 0 or options.settle < 0 or not 0 <= options.hold <= 2 or options.points < 50:
+    if (options.r1 <= 0 or (options.settle is not None and options.settle < 0)
+            or (options.hold is not None and not 0 <= options.hold <= 2) or options.points < 50):
         parser.error("r1 must be positive, settle not negative, hold between 0 and 2 V and points at least 50")
     return options
 
@@ -143,9 +217,22 @@ def main(argv=None):
     options = arguments(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
+    state = preset(options.r1, corner, os.environ.get("SIGNOFF_PROCESS", ""), temp, options.hold, options.settle)
+
+    (folder / "rest.sp").write_text(rest_deck(header, netlist, vdd, options.r1))
+    ngspice(folder, "rest")
+    initial = {"v(xdut.vctrl)": state["hold"], HOLD_NODE: state["hold"], **state["means"],
+               **detector_preset((folder / "rest.log").read_text())}
+
+    source = f"the table ({state['source']})" if state["source"] else "the defaults"
+    print(f"preset from {source}: hold node {state['hold']:.3f} V, motional current "
+          f"{1e3 * state['motional']:.3f} mA, {state['settle']} cycles to settle")
     path = folder / "regulation.txt"
-    deck = loop_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, path,
-                     options.r1, options.hold, options.settle, options.points)
+    deck = loop_deck(header, netlist, vdd, path, options.r1, state["settle"], options.points,
+                     state["motional"], initial)
     (folder / "regulation.sp").write_text(deck)
     ngspice(folder, "regulation")
     report(analyse(path, options.r1))

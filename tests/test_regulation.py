@@ -103,8 +103,65 @@ def test_arguments():
     options = regulation.arguments(["--r1", "15", "--hold", "0.93", "--settle", "6000", "--points", "100"])
     assert (options.r1, options.hold, options.settle, options.points) == (15.0, 0.93, 6000, 100)
     defaults = regulation.arguments([])
-    assert (defaults.r1, defaults.hold, defaults.settle) == (regulation.R1, regulation.HOLD_PRESET,
-                                                             regulation.SETTLE_CYCLES)
+    assert (defaults.r1, defaults.hold, defaults.settle) == (regulation.R1, None, None)
+
+
+def test_preset_from_table():
+    for (r1, corner), (hold, motional_ma, xi, ils, xo) in regulation.PRESETS.items():
+        state = regulation.preset(r1, corner)
+        assert state["hold"] == hold and state["motional"] == pytest.approx(motional_ma * 1e-3)
+        assert state["means"] == {"v(xi)": xi, "v(xdut.ils)": ils, "v(xo)": xo}
+        assert state["settle"] == regulation.SETTLE_CYCLES
+
+
+def test_preset_follows_crystal():
+    # the 15 ohm loop regulates at a higher hold node, at every corner of the table
+    for (r1, corner), (hold, *_) in regulation.PRESETS.items():
+        if r1 == 60.0:
+            assert regulation.preset(15.0, corner)["hold"] > hold + 0.05
+
+
+def test_preset_unknown_corner():
+    state = regulation.preset(60.0, "unlisted", "fs", 27.0)
+    assert state["hold"] == 0.76 and state["means"] == {}
+    assert state["motional"] == pytest.approx(regulation.MOTIONAL_PER_VOLT * regulation.AMPLITUDE_PRESET)
+    assert state["settle"] == regulation.SETTLE_UNKNOWN > regulation.SETTLE_CYCLES
+    assert regulation.preset(15.0, "unlisted")["hold"] == 0.86
+
+
+@pytest.mark.parametrize("process, temp, known", [("ss", 70.0, "slow_hot"), ("ss", -20.0, "slow_cold"),
+                                                  ("ff", 85.0, "fast_cold"), ("tt", -40.0, "tt")])
+def test_preset_nearest_corner(process, temp, known):
+    # a crossing starts from the table corner of its process at the nearest temperature, settling longer
+    state = regulation.preset(60.0, "crossing", process, temp)
+    assert state["source"] == known
+    assert state["hold"] == regulation.PRESETS[(60.0, known)][0]
+    assert state["settle"] == regulation.SETTLE_UNKNOWN
+
+
+def test_preset_arguments_override():
+    state = regulation.preset(60.0, "tt", hold=0.5, settle=10)
+    assert (state["hold"], state["settle"]) == (0.5, 10)
+    assert state["motional"] == pytest.approx(regulation.PRESETS[(60.0, "tt")][1] * 1e-3)
+
+
+REST = """v(xdut.vdet) = 9.0e-02
+v(xdut.vref) = 3.0e-01
+v(xdut.xdetector.sd) = 3.1e-01
+"""
+
+
+def test_detector_preset():
+    # balance puts vdet on vref, and the hold node keeps its 0.22 V drop above vdet
+    initial = regulation.detector_preset(REST)
+    assert initial["v(xdut.vdet)"] == pytest.approx(0.30)
+    assert initial[regulation.DETECTOR_HOLD] == pytest.approx(0.52)
+
+
+@pytest.mark.parametrize("log", [REST.replace("v(xdut.vref)", "v(xdut.vrf)"), REST.replace("3.0e-01", "nan-ish"), ""])
+def test_detector_preset_bad_log_fails(log):
+    with pytest.raises((regulation.SimulationError, ValueError)):
+        regulation.detector_preset(log)
 
 
 @pytest.mark.parametrize("argv", [["--r1", "fifteen"], ["--r1", "-15"], ["--settle", "-1"], ["--hold", "5"], ["--points", "10"]])

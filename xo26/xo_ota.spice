@@ -27,17 +27,19 @@ xmpt tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 + $ gm/id 17, 1 ua keeps g_ota/c_int low
 
 * input pair, bodies on the tail
-* the pair width sets the tail voltage: wider gives the tail more headroom at slow_cold,
-* narrower gives vctrl more range at fast and hot corners on 1.62 v
-xmp1 dio INP tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=200.6 ps=200.6
-+ $ gm/id 19
-xmp2 VCTRL INN tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=200.6 ps=200.6
+* l=2 doubles the pair's output resistance, so that the systematic offset stays under 0.5 mv
+* over the regulated vctrl range of 0.73 v to 0.89 v. The pair width sets the tail voltage:
+* wider gives the tail more headroom at slow_cold, narrower gives vctrl more range at fast and
+* hot corners on 1.62 v.
+xmp1 dio INP tail tail sky130_fd_pr__pfet_01v8 w=100 l=2 nf=2 ad=29 as=29 pd=200.6 ps=200.6
++ $ gm/id 17.5
+xmp2 VCTRL INN tail tail sky130_fd_pr__pfet_01v8 w=100 l=2 nf=2 ad=29 as=29 pd=200.6 ps=200.6
 + $ matched to xmp1
 
 * mirror load
-xmn3 dio dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-+ $ gm/id 8, narrow so that vgs sits near the regulated vctrl of 0.88 v, where the offset is least
-xmn4 VCTRL dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn3 dio dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
++ $ gm/id 8, its vgs of 0.78 v to 0.84 v lies inside the regulated vctrl range
+xmn4 VCTRL dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 + $ matched to xmn3
 
 * loop zero, r_z times c_int 47 us at tt
