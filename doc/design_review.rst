@@ -129,61 +129,78 @@ Findings of the first review
 Crossings
 ---------
 
-Each block's shortest bench was run once at five crossings that the specification's ranges allow,
-with ``signoff sim benches/crossings.toml BENCH --corner CROSSING``. No block stopped working and no
-row was missed, so no crossing became a row of its own.
+Every whole-macro bench ran once on the present design (commit d42a6b0, extracted core, mirror and
+detector) at the five crossings that the specification's ranges allow, with
+``signoff sim benches/crossings.toml BENCH --corner CROSSING``. No bench stopped working and no row
+was missed, so no crossing became a row of its own. At a crossing the regulation benches start
+from the settled state of the table corner of the same process nearest in temperature and settle
+for 4,000 cycles.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - rn_ohm / rn_test_ohm (Ω)
-     - Set point (mV)
-     - OTA offset (mV)
-     - Test-mode clock, missing pulses
+     - Clock: f_err_ppm, duty_pct
+     - XI peak, 60 Ω / 15 Ω (mV)
+     - OTA inputs apart, 60 Ω / 15 Ω (mV)
+     - tm_missing_pulses
      - settle_us
+     - pn_floor_dbc
    * - ff, 1.62 V, 85 °C, typical R and C
-     - 423 / 165
-     - 401.9
-     - 1.34
+     - 406.4 / 155.2
+     - +8.9, 51.1
+     - 425.0 / 426.1
+     - −0.24 / +0.26
      - 0
-     - 13.5
+     - 13.3
+     - −151.2
    * - ss, 1.62 V, −40 °C, low R and C
-     - 531 / 241
-     - 422.5
-     - 0.06
+     - 513.0 / 226.5
+     - +24.9, 50.6
+     - 449.4 / 450.4
+     - −0.10 / +0.02
      - 0
      - 10.1
+     - −153.6
    * - ff, 1.98 V, −40 °C, high R and C
-     - 479 / 198
-     - 399.7
-     - 0.32
+     - 459.1 / 186.8
+     - −3.2, 50.8
+     - 421.9 / 422.4
+     - −0.01 / +0.12
      - 0
      - 14.3
+     - −154.5
    * - ss, 1.62 V, 85 °C, low R and C
-     - 457 / 184
-     - 419.7
-     - 0.40
+     - 438.4 / 173.3
+     - +23.7, 50.7
+     - 447.9 / 449.1
+     - −0.16 / +0.27
      - 0
-     - 9.5
+     - 9.4
+     - −150.8
    * - ff, 1.62 V, 85 °C, high R and C
-     - 377 / 146
-     - 392.9
-     - 1.34
+     - 369.8 / 137.9
+     - −6.4, 51.1
+     - 413.4 / 414.5
+     - −0.29 / +0.33
      - 0
-     - 17.4
+     - 16.6
+     - −151.5
 
-The buffer bench gave no missing pulse at 70 mV at any crossing. The OTA's offset at ff and 85 °C
-is read at VCTRL = 0.88 V. The regulation bench at the first crossing settled at 403.8 mV with
-VCTRL at 0.832 V and the OTA inputs 0.38 mV apart. The regulation bench at the other four
-crossings and the clock bench at all five were not run.
+Every regulation run was flat (envelope rate within 1.1 % of R1/(2·L1)). The smallest crest
+headroom, vds_crest_mv, was 163.6 mV with a 60 Ω crystal and 153.7 mV with a 15 Ω one, both at
+ss, 1.62 V, 85 °C with low R and C, against the 150 mV of L3. Supply current in regulation was
+0.297 mA to 0.327 mA.
 
-These figures belong to the first landing. Since then the buffer, the steal device and the
-detector's coupling corner have changed and three blocks are drawn. On the present design only the
-noise bench has run at the five crossings, before the detector's gate resistors were halved:
-pn_floor_dbc −151.2 (ff, 1.62 V, 85 °C), −153.6, −154.5, −150.8 (ss, 1.62 V, 85 °C, low R and C)
-and −151.5 dBc/Hz. The other whole-macro benches wait for a rerun at the crossings, which
-signoff/pending lists.
+Each block's bench ran at the same five crossings on the same commit (the core bench on the
+schematic, because its saturation probes name devices inside the mirror). The mirror gave 294.5 µA
+to 303.6 µA of core current and 98.2 µA to 101.2 µA in test mode. The detector set its balance at
+412.5 mV to 449.2 mV with bias-loop margins of 81.9° to 83.8° and diode-loop margins of 65.3° to
+77.5°. The OTA's offset over the regulated VCTRL range stayed within 0.79 mV (ff, 1.62 V, 85 °C,
+where its gain is lowest at 41.0 dB), and its tail kept at least 155 mV of margin. The buffer lost
+no pulse at 70 mV and gave 49.6 % to 50.8 % duty from 70 mV to 600 mV, idling at 67.7 µA to
+72.4 µA. The core's group cascodes kept 108 mV to 508 mV above saturation at the start-up bias.
 
 Cases of the second review
 --------------------------
@@ -306,20 +323,27 @@ the CI run.
        the OTA's highest output, so the steal device became a low-threshold device of the same
        size, and the detector's coupling corner moved from 2.7 MHz to 5.4 MHz
        (doc/failures/steal_range_15_ohm.rst).
-     - regulation_15 bench and row (project's own, 300 mV to 600 mV, flat and balanced); on the
-       schematic before the corner moved: 408.9 mV tt, 397.1 mV slow_hot, 393.7 mV slow_cold,
-       430.4 mV fast_cold, OTA inputs within 0.5 mV. The model's part (loop_ring) is open with
-       the model.
+     - regulation_15 bench and row (project's own, 300 mV to 600 mV, flat and balanced), extracted
+       blocks, CI run of commit d42a6b0: 432.1 mV tt, 417.5 mV slow_hot, 413.7 mV slow_cold,
+       456.8 mV fast_cold, OTA inputs within 0.5 mV; at the five crossings 414.5 mV to 450.4 mV
+       (Crossings below). Closed on transistors. The model's part (loop_ring) is open with the
+       model.
    * - L7
      - minor
      - Long regulation runs approach signoff's 30-minute limit and the CI aim.
-     - Both regulation benches run at 100 points a cycle (the tt amplitude moved from 408.8 mV to
-       408.6 mV), the mirror is drawn with two fingers a unit so that its extracted netlist has
-       147 transistors instead of 314, and the 15 Ω loop is a bench of its own. The extracted
-       netlists still make a regulation run about twice as long as the schematic.
-     - CI time printed by .ci/run: 58 min 22 s on a fresh clone, far over the 30-minute aim,
-       with each extracted regulation run taking 25 to 40 minutes under the full load. Open, and
-       the model's compression runs are open with the model.
+     - The regulation bench starts from the settled state of its corner (VCTRL, the hold node, the
+       motional current and the means of XI, ILS and XO, from a table for each crystal and
+       corner), with the detector's output preset at balance from a rest-point run, so that 600
+       cycles settle the loop where 4,000 did not (doc/failures/regulation_preset_kick.rst). The
+       OTA's input pair went to l = 2 µm, so that the settled loop sits within 0.5 mV of balance
+       (doc/failures/ota_offset_low_vctrl.rst). The detector's mismatch row uses a set-point bench
+       of four 3 µs runs. Both regulation benches run at 100 points a cycle, the mirror is drawn
+       with two fingers a unit, and the 15 Ω loop is a bench of its own.
+     - CI time printed by .ci/run on a fresh clone: 31 min 33 s at commit d42a6b0, against 58 min
+       22 s before. The spec check takes 19 min, each extracted regulation run about 5.5 minutes
+       under the full load, and the planted fault's clock run at tt another 12 minutes after the
+       spec check. Open (pending row ci-time), and the model's compression runs are open with the
+       model.
 
 Mismatch
 --------
@@ -339,7 +363,7 @@ mirror and detector.
      - 30
      - 133.0 Ω to 143.4 Ω (slow_hot), 226.9 Ω to 247.6 Ω (fast_cold)
    * - set_point_mc, 300 mV to 600 mV
-     - detector, slow_hot and fast_cold
+     - detector_set, slow_hot and fast_cold
      - 30
      - 387.3 mV to 449.0 mV (slow_hot), 417.1 mV to 503.3 mV (fast_cold)
    * - duty_mc, 45 % to 55 %

@@ -21,4 +21,5 @@ Fix
 The units are drawn as two fingers of 20 µm, the cascodes and sinks with fewer, wider fingers, and
 the dummy rows with narrow single fingers, which leaves 147 transistors (31 s a piece). Both
 regulation benches run at 100 points a cycle, and their run limit is 50 minutes. A whole CI run
-still takes 58 minutes, which stays open in signoff/pending.
+still took 58 minutes, until the regulation bench started from the settled state of each corner
+(doc/failures/regulation_preset_kick.rst).

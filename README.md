@@ -31,12 +31,14 @@ their difference onto C_int and can only steal current from the core branch.
 
 Each cell gives the schematic figure and then the extracted one (core, mirror and detector drawn
 and extracted, OTA and buffer as schematics). The extracted figures come from the CI run of
-`signoff run signoff/xo26.toml` on a fresh clone (58 min 22 s on 8 cores, ended in SIGNOFF FAIL
-because the amplitude row was unmet and not yet listed in signoff/pending, and a fault patch no
-longer applied to the top level; the row is listed since and the patch follows the top level). Schematic figures marked A come from `signoff sim signoff/xo26.toml BENCH
---corner CORNER --schematic` on the present design; those marked B come from the same command on
-the design before the detector's gate resistors were halved (the coupling corner moved from
-2.7 MHz to 5.4 MHz), which does not enter the start-up bias of negr, noise and powerup.
+`signoff run signoff/xo26.toml` at commit d42a6b0 on a fresh clone (31 min 33 s on 8 cores). That
+run ended in SIGNOFF FAIL only because signoff/pending still listed the amplitude row, which it
+met; the row has been removed since. Schematic figures come from `signoff sim signoff/xo26.toml
+BENCH --corner CORNER --schematic` on earlier states of the design: those marked A before the
+OTA's input pair went from l = 1 µm to 2 µm, those marked B also before the detector's gate
+resistors were halved (the coupling corner moved from 2.7 MHz to 5.4 MHz). Neither change enters
+the start-up bias of negr, noise and powerup, and the OTA change moved no clock figure of the
+extracted runs by more than 0.001 ppm or 0.001 %.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -45,28 +47,26 @@ the design before the detector's gate resistors were halved (the coupling corner
 | negr_test: test mode (Ω) | 90 to 270 | 188.2 B / 178.3 | 144.4 B / 137.0 | 189.8 B / 180.4 | 247.8 B / 234.3 | met |
 | main_tt, main: clock frequency error (ppm) | ± 50 | −13.8 B / +9.7 | −3.2 B / −6.5 | +0.3 B / −4.1 | −25.4 B / +25.7 | met |
 | duty: buffered clock (%) | 45 to 55 | 50.6 B / 50.7 | 51.0 B / 50.9 | 50.9 B / 50.8 | 50.5 B / 50.6 | met |
-| amplitude: regulated XI peak (mV) | 300 to 600 | 422.3 A / 432.0 | 407.1 A / not balanced | 405.4 A / not balanced | 449.1 A / 456.1 | unmet on the extracted blocks at slow_hot and slow_cold, pending |
-| idd: supply current, regulated (mA) | ≤ 0.6 at tt | 0.299 A / 0.308 | | | | met |
+| amplitude: regulated XI peak (mV) | 300 to 600 | 422.3 A / 431.4 | 407.1 A / 416.3 | 405.4 A / 413.2 | 449.1 A / 455.8 | met |
+| idd: supply current, regulated (mA) | ≤ 0.6 at tt | 0.299 A / 0.310 | | | | met |
 | bias_startup: settling after the supply ramp (µs) | ≤ 200 | 11.7 B / 11.9 | 15.2 B / 15.5 | 16.0 B / 16.4 | 8.9 B / 9.1 | met |
 | pn_floor: phase-noise floor at 1 MHz, estimate from .noise, XI and buffer (dBc/Hz) | ≤ −150, stretch | −152.5 B / −152.5 | −151.4 B / −151.4 | −154.3 B / −154.3 | −153.8 B / −153.8 | met, an estimate |
 | tm_clock: test-mode XI cycles without a full CLK pulse | 0 | 0 B / 0 | 0 B / 0 | 0 B / 0 | 0 B / 0 | met |
 | startup, loop_ring, model_agree (model) | | | | | | not built |
 | logic_bench, logic_reset, flow_drc, flow_setup, flow_hold (self-test logic) | | | | | | not built |
 
-At slow_hot and slow_cold the extracted loop was still integrating at the end of the bench's
-4,000 settling cycles (OTA inputs 1.31 mV and 1.71 mV apart against the 1 mV limit, envelope
-flat), because the extracted detector sets the amplitude about 3 % higher than the schematic and
-VCTRL starts farther from its balance. The clock frequency moves by up to 51 ppm from schematic to
-extracted at fast_cold, upwards although extraction adds capacitance on XI and XO (negr reads
-7.31 pF against 7.64 pF at tt); the cause is not found yet. The extracted core reads 2 % to 4 %
-less Rn, because Magic adds the met4-over-met3 capacitance under every MIM plate, about 0.4 pF on
-XI and 0.5 pF on XO.
+The schematic amplitudes (A) came from 4,300-cycle runs of the earlier regulation bench. The
+extracted detector sets the amplitude about 2 % higher than the schematic one. The clock frequency
+moves by up to 51 ppm from schematic to extracted at fast_cold, upwards although extraction adds
+about 0.4 pF on XI and 0.5 pF on XO (the met4-over-met3 capacitance under every MIM plate), and
+negr reads 7.31 pF against 7.64 pF at tt; the cause is not found yet. The extracted core reads 2 %
+to 4 % less Rn for the same added capacitance.
 
 Rows of the project's own configuration, extracted, from the same CI run:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| regulation_15: XI peak with a 15 Ω crystal, flat and balanced (mV) | 300 to 600 | 423.0 A / 432.1 | 397.1 B / 417.9 | 393.7 B / 414.1 | 430.4 B / 456.7 |
+| regulation_15: XI peak with a 15 Ω crystal, flat and balanced (mV) | 300 to 600 | 423.0 A / 432.1 | 397.1 B / 417.5 | 393.7 B / 413.7 | 430.4 B / 456.8 |
 | tm_level: test-mode envelope rate at the preset | ≥ 0 | 0.184 | 0.074 | 0.102 | 0.292 |
 | negr_test_mc: 30 samples (Ω) | 90 to 270 | | 133.0 to 143.4 | | 226.9 to 247.6 |
 | set_point_mc: detector set point, 30 samples (mV) | 300 to 600 | | 387.3 to 449.0 | | 417.1 to 503.3 |
@@ -108,8 +108,9 @@ schematics, and a regulation run takes about twice as long on them.
     make run     # the whole macro at tt: clock and regulation benches, printing their figures
     make test    # what CI runs: gm/Id tables, unit tests, signoff run on every configuration
 
-`make run CORNER=slow_hot` runs another corner. A regulation run takes about 10 minutes of one core on the schematic and about twice that on
-the extracted blocks.
+`make run CORNER=slow_hot` runs another corner. On the extracted blocks a regulation run takes
+about 5 minutes of one core at a corner of its preset table and about 25 minutes at any other
+corner, where it settles for 4,000 cycles.
 `make gmid` regenerates the committed gm/Id tables and their chart, doc/gmid.png.
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest
@@ -182,5 +183,7 @@ decays only with the crystal's own time constant, and clk_good stays high for mi
 The other block benches (buffer, ota, core, mirror) are listed in the configuration and run with
 `signoff sim signoff/xo26.toml BENCH --corner CORNER`. benches/crossings.toml holds five further
 corners that the supply, temperature and process ranges allow, for the same benches outside CI.
+Every whole-macro bench and each block's bench has run at all five on the present design, with
+no row missed (doc/design_review.rst, Crossings).
 The design review and its runs are in doc/design_review.rst, and each design failure met so far
 has a note in doc/failures/.
