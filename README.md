@@ -170,7 +170,7 @@ decays only with the crystal's own time constant, and clk_good stays high for mi
 |---|---|---|
 | benches/negr.sp | AC probe in place of the motional arm, start-up bias, normal and test mode | rn_ohm, rn_test_ohm |
 | benches/clock.sp | 17 µs on the crystal at 1,000 points a cycle, VCTRL, hold node and motional current preset near the regulated point, judged after 150 cycles | xi_peak_mv, xi_rate_share, f_err_ppm, duty_pct (the last two only while sustained) |
-| benches/regulation.py | one closed-loop run at 100 points a cycle from the settled state of the corner (VCTRL, hold node, motional current, XI, ILS and XO means, detector output at balance), 400 cycles to settle and 300 judged | xi_peak_mv (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv, vds_crest_mv |
+| benches/regulation.py | one closed-loop run at 100 points a cycle from the settled state of the corner (VCTRL, hold node, motional current, XI, ILS and XO means, detector output at balance), 600 cycles to settle and 300 judged, 4,000 to settle at a corner outside the table | xi_peak_mv (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv, vds_crest_mv |
 | regulation_15 (the same script) | a 15 Ω crystal, presets of its own | as regulation |
 | benches/powerup.sp | 10 µs supply ramp, motional arm damped to 2 kΩ | settle_us |
 | benches/noise.sp | .noise at the start-up operating point, an estimate, XI and the buffer's input-referred noise | pn_floor_dbc, xi_floor_dbc, buffer_floor_dbc |
