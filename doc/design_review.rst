@@ -339,8 +339,8 @@ the CI run.
        (doc/failures/ota_offset_low_vctrl.rst). The detector's mismatch row uses a set-point bench
        of four 3 µs runs. Both regulation benches run at 100 points a cycle, the mirror is drawn
        with two fingers a unit, and the 15 Ω loop is a bench of its own.
-     - CI time printed by .ci/run on a fresh clone: 31 min 33 s at commit d42a6b0 and 30 min 55 s
-       at commit 6b5a9ef, against 58 min 22 s before. The spec check takes 18 min, each extracted
+     - CI time printed by .ci/run on a fresh clone: 31 min 33 s at commit d42a6b0, 30 min 55 s at
+       commit 6b5a9ef and 29 min 33 s at commit 9d44dee, against 58 min 22 s before. The spec check takes 18 min, each extracted
        regulation run about 5.5 minutes under the full load, and the planted fault's clock run at
        tt another 12.6 minutes after the spec check. Open (pending row ci-time), and the model's compression runs are open with the
        model.

@@ -33,8 +33,8 @@ Each cell gives the schematic figure and then the extracted one (core, mirror an
 and extracted, OTA and buffer as schematics). The extracted figures come from the CI run of
 `signoff run signoff/xo26.toml` at commit d42a6b0 on a fresh clone (31 min 33 s on 8 cores). That
 run ended in SIGNOFF FAIL only because signoff/pending still listed the amplitude row, which it
-met; the row has been removed since, and the CI run at commit 6b5a9ef (30 min 55 s) ended in
-SIGNOFF OPEN with every figure the same. Schematic figures come from `signoff sim signoff/xo26.toml
+met; the row has been removed since, and the CI runs at commits 6b5a9ef (30 min 55 s) and
+9d44dee (29 min 33 s) ended in SIGNOFF OPEN with every figure the same. Schematic figures come from `signoff sim signoff/xo26.toml
 BENCH --corner CORNER --schematic` on earlier states of the design: those marked A before the
 OTA's input pair went from l = 1 µm to 2 µm, those marked B also before the detector's gate
 resistors were halved (the coupling corner moved from 2.7 MHz to 5.4 MHz). Neither change enters
