@@ -113,13 +113,14 @@ Findings of the first review
      - minor
      - A regulation search of several serial runs a corner would take too long for CI.
      - One closed-loop run a corner at 200 points a cycle, with XI, VCTRL and the hold node preset.
-     - CI time printed by .ci/run: 8 min 40 s on 8 cores, from a fresh clone with an empty HOME,
-       with the four regulation runs in parallel. Closed.
+     - CI time printed by .ci/run: 8 min 40 s on 8 cores on the first landing, from a fresh clone
+       with an empty HOME. With the extracted blocks and the 15 Ω bench the time grew; see L7.
    * - D13
      - minor
      - MIM plates wider than 40 µm in both directions break rule capm.6.
      - Every MIM is tiled at 40 µm or less.
-     - drc of the drawn blocks, not drawn yet, and listed in signoff/pending.
+     - drc of signoff/xo_core.toml, xo_mirror.toml and xo_detector.toml: no error in the KLayout
+       and Magic decks in the CI runs named in the README. Closed.
    * - D14
      - minor
      - Arithmetic slips in the plan's start-up budget.
