@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/xo26.toml
 CORNER ?= tt
 
-.PHONY: all gmid plots build layout run test unit signoff pending clean
+.PHONY: all gmid plots build layout run startup flow test unit signoff pending clean
 
 all: build
 
@@ -25,10 +25,24 @@ build/gds/%.gds: layout/%.py layout/devices.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 
+# datasheet curves from the last sign-off run and make startup (matplotlib)
+plots:
+	$(PYTHON) doc/plots.py --spec build/signoff/xo26/spec --runs build/run --out doc
+
 # the whole macro at one corner
 run:
 	signoff sim $(CONFIG) clock --corner $(CORNER) --out build/run/clock
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --out build/run/regulation
+
+# start from rest at tt and slow_hot, outside CI (about an hour of one core each)
+startup:
+	signoff sim $(CONFIG) startup_tran --corner tt --out build/run/startup_tt & \
+	signoff sim $(CONFIG) startup_tran --corner slow_hot --out build/run/startup_slow_hot & \
+	wait
+
+# the self-test through the stock flow, then STA at slow and fast
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) flow/flow.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

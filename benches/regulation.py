@@ -1,6 +1,7 @@
 """Regulated amplitude of xo26 on the crystal, on transistors, with the amplitude loop closed."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -12,6 +13,11 @@ import numpy as np
 import xomeasure as xm
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+import model  # noqa: E402
+
 POINTS_PER_CYCLE = 100
 SETTLE_CYCLES = 600
 SETTLE_UNKNOWN = 4000
@@ -19,6 +25,10 @@ WINDOW_CYCLES = 300
 FLAT_SHARE = 0.05
 BALANCE_MV = 1.0
 R1 = xm.R1
+SELFTEST_REF_HZ = 8e6
+SELFTEST_WINDOW = 64
+SELFTEST_CYCLES = 560
+SELFTEST_POINTS = 50
 
 # settled state of the extracted blocks by crystal and corner: VCTRL and hold node (V), peak
 # motional current (mA), XI, ILS and XO means (V), read late in runs of this circuit from near
@@ -57,13 +67,21 @@ def top_level():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def ngspice(folder, name):
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+def start(folder, name):
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(run, folder, name):
+    code = run.wait()
     failed = re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted",
-                       done.stdout + done.stderr)
-    if done.returncode != 0 or failed:
+                       (folder / f"{name}.log").read_text())
+    if code != 0 or failed:
         raise SimulationError(f"ngspice failed, see {folder / name}.log")
+
+
+def ngspice(folder, name):
+    finish(start(folder, name), folder, name)
 
 
 def nearest(corner, process, temp):
@@ -134,6 +152,43 @@ def detector_preset(log):
     return {"v(xdut.vdet)": values["v(xdut.vref)"], DETECTOR_HOLD: values["v(xdut.vref)"] + drop}
 
 
+def selftest_band():
+    """Count band of the self-test at the bench's ref_clk, 1664 +- 0.5 % scaled to its window."""
+    target = SELFTEST_WINDOW * 26e6 / SELFTEST_REF_HZ
+    return math.ceil(0.995 * target), math.floor(1.005 * target)
+
+
+def compile_selftest(folder):
+    low, high = selftest_band()
+    (folder / "selftest_bench.sv").write_text(f"""`timescale 1ns/1ps
+module selftest_bench (input logic clk_xo, input logic ref_clk, input logic rst_n, output logic clk_good);
+    xo26_selftest #(.COUNT_LOW(11'd{low}), .COUNT_HIGH(11'd{high})) dut (.clk_xo, .ref_clk, .rst_n, .clk_good);
+endmodule
+""")
+    done = subprocess.run(["iverilog", "-g2012", "-s", "selftest_bench", "-o", "selftest.vvp", "selftest_bench.sv",
+                           str(ROOT / "logic/xo26_selftest.sv")], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
+
+
+def selftest_deck(vdd):
+    half = 0.5 / SELFTEST_REF_HZ
+    return f"""
+* self-test on CLK, ref_clk at {SELFTEST_REF_HZ / 1e6:g} MHz so that two windows fit in the run
+* one threshold in each bridge: a band between in_low and in_high gives the logic an unknown
+* state, which it counts as a second edge
+vref refclk 0 pulse(0 {vdd} 100n 1n 1n {half - 1e-9:.4e} {2 * half:.4e})
+vrst rstn 0 pwl(0 0 1u 0 1.001u {vdd})
+aselftest_in [clk refclk rstn] [d_clk d_ref d_rst] selftest_in
+.model selftest_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+aselftest [d_clk d_ref d_rst] [d_good] selftest
+.model selftest d_cosim simulation="ivlng" sim_args=["selftest.vvp"]
+aselftest_out [d_good] [clk_good] selftest_out
+.model selftest_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+rgood clk_good 0 1meg
+"""
+
+
 def loop_deck(header, netlist, vdd, data, r1, settle, points, motional, initial):
     period = 1 / xm.load_freq()
     step = period / points
@@ -153,6 +208,35 @@ wrdata {data} {' '.join(COLUMNS[1:])}
 .endc
 .end
 """
+
+
+def cosim_deck(header, netlist, vdd, data, r1, motional, initial):
+    """The loop from the same state with the self-test on CLK, in a run of its own.
+
+    Every digital event is a breakpoint, after which ngspice takes a backward-Euler step that
+    damps the crystal, so the judged loop runs without the logic.
+    """
+    period = 1 / xm.load_freq()
+    step = period / SELFTEST_POINTS
+    conditions = " ".join(f"{node}={value:.5g}" for node, value in initial.items())
+    return circuit(header, netlist, vdd, r1, motional) + selftest_deck(vdd) + f"""
+.ic {conditions}
+.tran {step:.4e} {SELFTEST_CYCLES * period:.6e} 0 {step:.4e}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_good)
+run
+wrdata {data} v(clk_good)
+.endc
+.end
+"""
+
+
+def clk_good_at_end(path, vdd):
+    data = xm.read_wrdata(path, ["time", "v(clk_good)"])
+    return 1 if data["v(clk_good)"][-1] > vdd / 2 else 0
 
 
 def analyse(path, r1=R1):
@@ -206,6 +290,8 @@ def arguments(argv=None):
     parser.add_argument("--hold", type=float, help="VCTRL and hold node preset, V (default: the table's)")
     parser.add_argument("--settle", type=int, help="cycles before the judged window (default: by preset)")
     parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE, help="time steps a cycle")
+    parser.add_argument("--model", action="store_true", help="fit the model from block runs and run it")
+    parser.add_argument("--selftest", action="store_true", help="co-simulate the self-test logic on CLK")
     options = parser.parse_args(argv)
     if (options.r1 <= 0 or (options.settle is not None and options.settle < 0)
             or (options.hold is not None and not 0 <= options.hold <= 2) or options.points < 50):
@@ -213,33 +299,66 @@ def arguments(argv=None):
     return options
 
 
-def main(argv=None):
-    options = arguments(argv)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+def run_setting():
+    """Run folder, supply, netlists, corner and temperature that signoff hands a command."""
     temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
-    state = preset(options.r1, corner, os.environ.get("SIGNOFF_PROCESS", ""), temp, options.hold, options.settle)
+    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", ""), temp)
 
-    (folder / "rest.sp").write_text(rest_deck(header, netlist, vdd, options.r1))
+
+def settled_start(folder, header, netlist, vdd, r1, corner, temp, hold=None, settle=None):
+    """The preset state and the initial conditions of a run, with the detector balanced from a rest run."""
+    state = preset(r1, corner, os.environ.get("SIGNOFF_PROCESS", ""), temp, hold, settle)
+    (folder / "rest.sp").write_text(rest_deck(header, netlist, vdd, r1))
     ngspice(folder, "rest")
     initial = {"v(xdut.vctrl)": state["hold"], HOLD_NODE: state["hold"], **state["means"],
                **detector_preset((folder / "rest.log").read_text())}
-
     source = f"the table ({state['source']})" if state["source"] else "the defaults"
     print(f"preset from {source}: hold node {state['hold']:.3f} V, motional current "
-          f"{1e3 * state['motional']:.3f} mA, {state['settle']} cycles to settle")
+          f"{1e3 * state['motional']:.3f} mA")
+    return state, initial
+
+
+def main(argv=None):
+    options = arguments(argv)
+    folder, vdd, header, netlist, corner, temp = run_setting()
+    state, initial = settled_start(folder, header, netlist, vdd, options.r1, corner, temp, options.hold,
+                                   options.settle)
+    print(f"{state['settle']} cycles to settle")
     path = folder / "regulation.txt"
     deck = loop_deck(header, netlist, vdd, path, options.r1, state["settle"], options.points,
                      state["motional"], initial)
     (folder / "regulation.sp").write_text(deck)
-    ngspice(folder, "regulation")
-    report(analyse(path, options.r1))
+    if options.selftest:
+        compile_selftest(folder)
+        (folder / "selftest.sp").write_text(cosim_deck(header, netlist, vdd, folder / "selftest.txt", options.r1,
+                                                       state["motional"], initial))
+
+    # the co-simulation, the block runs and the model go beside the judged loop, which needs none of them
+    runs = {"regulation": start(folder, "regulation")}
+    if options.selftest:
+        runs["selftest"] = start(folder, "selftest")
+    try:
+        if options.model:
+            params = fit.fit(folder / "fit", header, netlist, vdd, temp, corner)
+            model_figures = model.run(params, folder / "model")
+    finally:
+        for name, run in runs.items():
+            finish(run, folder, name)
+
+    figures = analyse(path, options.r1)
+    report(figures)
+    if options.selftest:
+        print(f"selftest_clk_good = {clk_good_at_end(folder / 'selftest.txt', vdd)}")
+    if options.model:
+        model.report(model_figures)
+        if figures["flat"] and figures["balanced"] and "model_xi_peak_mv" in model_figures:
+            error = 100 * abs(model_figures["model_xi_peak_mv"] / figures["xi_amplitude_mv"] - 1)
+            print(f"model_err_pct = {error:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (xm.MeasureError, SimulationError, KeyError, ValueError) as error:
+    except (xm.MeasureError, SimulationError, fit.FitError, model.ModelError, KeyError, ValueError) as error:
         sys.exit(f"regulation: {error}")

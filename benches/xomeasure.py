@@ -172,6 +172,54 @@ def envelope(t, x, level=None):
     return (r[:-1] + r[1:]) / 2, amp
 
 
+def window_envelope(t, x, period, t0=None):
+    """(max - min)/2 of x in whole windows [t0 + k*period, t0 + (k+1)*period).
+
+    Needs no crossing, so it follows an envelope from microvolts while the mean moves.
+    Returns (starts, amplitudes).
+    """
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    t0 = t[0] if t0 is None else t0
+    n = int(math.floor((t[-1] - t0) / period + 1e-9))
+    if n < 1:
+        raise MeasureError("window envelope: record shorter than one window")
+    starts = t0 + period * np.arange(n)
+    k = np.searchsorted(t, np.append(starts, starts[-1] + period))
+    if np.any(np.diff(k) < 2):
+        raise MeasureError("window envelope: a window with fewer than two samples")
+    high = np.maximum.reduceat(x[:k[-1]], k[:-1])
+    low = np.minimum.reduceat(x[:k[-1]], k[:-1])
+    return starts, (high - low) / 2
+
+
+def startup_figures(times, amps, target, settled_count, band):
+    """Time to target, peak, settled level, overshoot and growth time constant of an envelope."""
+    times = np.asarray(times, float)
+    amps = np.asarray(amps, float)
+    above = np.nonzero(amps >= target)[0]
+    if len(above) == 0:
+        raise MeasureError(f"start-up: the envelope never reaches {target:g} V (highest {amps.max():.4g} V)")
+    j = above[0]
+    if j == 0:
+        raise MeasureError("start-up: the envelope starts above the target")
+    reach = times[j - 1] + (target - amps[j - 1]) * (times[j] - times[j - 1]) / (amps[j] - amps[j - 1])
+    if len(amps) - j < settled_count:
+        raise MeasureError(f"start-up: {len(amps) - j} windows after the target, need {settled_count}")
+    settled = amps[-settled_count:].mean()
+    peak = amps[j:].max()
+
+    first_top = np.nonzero(amps >= band[1])[0][0]
+    grow = np.nonzero(amps[:first_top] >= band[0])[0]
+    if len(grow) < 10:
+        raise MeasureError(f"start-up: {len(grow)} windows between {band[0]:g} V and {band[1]:g} V, need 10")
+    slope = np.polyfit(times[grow], np.log(amps[grow]), 1)[0]
+    if slope <= 0:
+        raise MeasureError("start-up: the envelope does not grow")
+    return {"t_target_us": 1e6 * reach, "peak_mv": 1e3 * peak, "settled_mv": 1e3 * settled,
+            "overshoot_pct": 100 * (peak - settled) / settled, "growth_tau_us": 1e6 / slope}
+
+
 def envelope_rate(times, amps):
     """d ln(A)/dt in 1/s by least squares (negative = decaying)."""
     if len(times) < 2:

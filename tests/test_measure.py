@@ -355,3 +355,77 @@ def test_signoff_file(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(xm.MeasureError, match="SIGNOFF_DIR"):
         xm.signoff_file("clock.txt")
+
+
+# start-up envelope
+def startup_record(tau=50e-6, a0=1e-5, settled=0.43, overshoot=0.05, t_end=1.0e-3, per_cycle=60):
+    """XI growing at 1/tau from a0 until it nears settled, with one decaying overshoot, on a falling mean."""
+    f = xm.load_freq()
+    t = np.arange(0, t_end, 1 / (f * per_cycle))
+    grown = a0 * np.exp(t / tau)
+    t_hit = tau * math.log(settled / a0)
+    ring = np.where(t > t_hit, overshoot * settled * np.sin(2 * math.pi * (t - t_hit) / 200e-6)
+                    * np.exp(-(t - t_hit) / 60e-6), 0.0)
+    amp = np.minimum(grown, settled) + ring
+    mean = 0.65 - 0.35 * amp / settled
+    return t, mean + amp * np.sin(2 * math.pi * f * t), t_hit
+
+
+def test_window_envelope_follows_microvolts():
+    t, x, _ = startup_record()
+    period = 1 / xm.load_freq()
+    starts, amps = xm.window_envelope(t, x, period)
+    assert len(starts) == int((t[-1] - t[0]) / period)
+    assert amps[0] == pytest.approx(1e-5, rel=0.05)
+    assert amps[-1] == pytest.approx(0.43, rel=0.01)
+
+
+def test_window_envelope_too_short():
+    with pytest.raises(xm.MeasureError):
+        xm.window_envelope(np.linspace(0, 1e-8, 10), np.zeros(10), 1 / xm.load_freq())
+
+
+def test_startup_figures_known_answer():
+    tau, a0 = 50e-6, 1e-5
+    t, x, t_hit = startup_record(tau=tau, a0=a0)
+    period = 1 / xm.load_freq()
+    starts, amps = xm.window_envelope(t, x, period)
+    fig = xm.startup_figures(starts + period / 2, amps, 0.4, 2000, (1e-3, 0.1))
+    assert fig["growth_tau_us"] == pytest.approx(50, rel=0.02)
+    assert fig["t_target_us"] == pytest.approx(1e6 * tau * math.log(0.4 / a0), rel=0.01)
+    assert fig["settled_mv"] == pytest.approx(430, rel=0.01)
+    # the ring 0.05*sin(w*t)*exp(-t/60us) peaks at 0.0249 of the settled level
+    assert fig["overshoot_pct"] == pytest.approx(2.49, abs=0.1)
+    assert fig["peak_mv"] > fig["settled_mv"]
+
+
+def test_startup_figures_never_reaches():
+    t, x, _ = startup_record(settled=0.3)
+    period = 1 / xm.load_freq()
+    starts, amps = xm.window_envelope(t, x, period)
+    with pytest.raises(xm.MeasureError, match="never reaches"):
+        xm.startup_figures(starts, amps, 0.4, 2000, (1e-3, 0.1))
+
+
+def test_startup_figures_too_short_after_target():
+    t, x, _ = startup_record(t_end=0.6e-3)
+    period = 1 / xm.load_freq()
+    starts, amps = xm.window_envelope(t, x, period)
+    with pytest.raises(xm.MeasureError, match="windows after the target"):
+        xm.startup_figures(starts, amps, 0.4, 20000, (1e-3, 0.1))
+
+
+def test_startup_post(tmp_path):
+    t, x, t_hit = startup_record()
+    write_wrdata(tmp_path / "startup.txt", {"time": t, "v(xi)": x, "v(xdut.vctrl)": np.zeros_like(t)})
+    run = run_post("startup_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    values = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(values["growth_tau_us"]) == pytest.approx(50, rel=0.02)
+    assert (tmp_path / "envelope.csv").exists()
+
+
+def test_startup_post_unreadable(tmp_path):
+    (tmp_path / "startup.txt").write_text("time v(xi)\n1 2\n")
+    run = run_post("startup_post.py", tmp_path)
+    assert run.returncode != 0

@@ -168,3 +168,33 @@ def test_detector_preset_bad_log_fails(log):
 def test_bad_arguments_fail(argv):
     with pytest.raises(SystemExit):
         regulation.arguments(argv)
+
+
+# self-test co-simulation
+def test_selftest_band_scales_with_ref_clk(monkeypatch):
+    assert regulation.selftest_band() == (207, 209)
+    monkeypatch.setattr(regulation, "SELFTEST_REF_HZ", 1e6)
+    assert regulation.selftest_band() == (1656, 1672)
+
+
+def clk_good_record(path, levels):
+    time = np.linspace(0, 30e-6, len(levels))
+    with open(path, "w") as handle:
+        handle.write(" time v(clk_good)\n")
+        np.savetxt(handle, np.column_stack([time, levels]), fmt="% .8e")
+    return path
+
+
+def test_clk_good_at_end(tmp_path):
+    rises = clk_good_record(tmp_path / "a.txt", [0, 0, 0, 1.8, 1.8, 1.8])
+    assert regulation.clk_good_at_end(rises, 1.8) == 1
+    falls = clk_good_record(tmp_path / "b.txt", [0, 1.8, 1.8, 1.8, 1.8, 0])
+    assert regulation.clk_good_at_end(falls, 1.8) == 0
+
+
+def test_clk_good_at_end_unreadable(tmp_path):
+    with pytest.raises(xm.MeasureError):
+        regulation.clk_good_at_end(tmp_path / "missing.txt", 1.8)
+    (tmp_path / "c.txt").write_text(" time v(clk_good)\n0 1\n")
+    with pytest.raises(xm.MeasureError):
+        regulation.clk_good_at_end(tmp_path / "c.txt", 1.8)
