@@ -52,6 +52,7 @@ HOLD_PRESET = {60.0: 0.76, 15.0: 0.86}
 AMPLITUDE_PRESET = 0.40
 MOTIONAL_PER_VOLT = 2.87e-3
 
+DRAWN_CELLS = ("xo_core", "xo_mirror", "xo_detector")
 HOLD_NODE = "v(xdut.xota.hold)"
 DETECTOR_HOLD = "v(xdut.xdetector.sd)"
 COLUMNS = ["time", "v(xi)", "v(xo)", "v(xdut.ils)", "v(xdut.vdet)", "v(xdut.vref)",
@@ -93,17 +94,28 @@ def nearest(corner, process, temp):
     return min(same)[1] if same else None
 
 
-def preset(r1, corner, process="", temp=None, hold=None, settle=None):
-    """Initial state and settling cycles of a run; arguments override the table."""
+def extracted(netlist):
+    """Whether every drawn block of the netlist that signoff hands over is its extraction."""
+    text = Path(netlist).read_text()
+    return all(f"* {cell}, extracted by" in text for cell in DRAWN_CELLS)
+
+
+def preset(r1, corner, process="", temp=None, hold=None, settle=None, table_netlist=True):
+    """Initial state and settling cycles of a run; arguments override the table.
+
+    The table holds settled states of the extracted blocks, so a schematic run starts from them
+    but settles as long as a corner outside the table.
+    """
     known = nearest(corner, process, temp)
     if (r1, known) in PRESETS:
         table_hold, motional_ma, xi, ils, xo = PRESETS[(r1, known)]
+        exact = known == corner and table_netlist
         state = {"hold": table_hold, "motional": motional_ma * 1e-3,
                  "means": {"v(xi)": xi, "v(xdut.ils)": ils, "v(xo)": xo},
-                 "settle": SETTLE_CYCLES if known == corner else SETTLE_UNKNOWN, "source": known}
+                 "settle": SETTLE_CYCLES if exact else SETTLE_UNKNOWN, "source": known, "exact": exact}
     else:
         state = {"hold": HOLD_PRESET.get(r1, HOLD_PRESET[R1]), "motional": MOTIONAL_PER_VOLT * AMPLITUDE_PRESET,
-                 "means": {}, "settle": SETTLE_UNKNOWN, "source": None}
+                 "means": {}, "settle": SETTLE_UNKNOWN, "source": None, "exact": False}
     if hold is not None:
         state["hold"] = hold
     if settle is not None:
@@ -308,12 +320,14 @@ def run_setting():
 
 def settled_start(folder, header, netlist, vdd, r1, corner, temp, hold=None, settle=None):
     """The preset state and the initial conditions of a run, with the detector balanced from a rest run."""
-    state = preset(r1, corner, os.environ.get("SIGNOFF_PROCESS", ""), temp, hold, settle)
+    state = preset(r1, corner, os.environ.get("SIGNOFF_PROCESS", ""), temp, hold, settle, extracted(netlist))
     (folder / "rest.sp").write_text(rest_deck(header, netlist, vdd, r1))
     ngspice(folder, "rest")
     initial = {"v(xdut.vctrl)": state["hold"], HOLD_NODE: state["hold"], **state["means"],
                **detector_preset((folder / "rest.log").read_text())}
     source = f"the table ({state['source']})" if state["source"] else "the defaults"
+    if not extracted(netlist):
+        source += ", on a netlist other than the extracted one"
     print(f"preset from {source}: hold node {state['hold']:.3f} V, motional current "
           f"{1e3 * state['motional']:.3f} mA")
     return state, initial

@@ -11,12 +11,13 @@ rtm tmdrive tm 1k
 xdut vdd 0 xi xo iref tm clk xo26
 cclk clk 0 200f
 
-* a 20 na motional seed puts about 10 uv at xi, far below the loop's set point
-xcrystal xi xo crystal r1=60 i0=20n
+* a 5 ua motional seed puts about 2.5 mv at xi, in the small-signal range and far below the
+* loop's set point; from the thermal level the growth would take 5 ms more of simulation
+xcrystal xi xo crystal r1=60 i0=5u
 xboard xi xo 0 board
 
-* 60 points a cycle, 1.4 ms: past the first overshoot at slow_hot
-.tran 641.8p 1.4m 0 641.8p
+* 60 points a cycle, 0.75 ms: past the first overshoot at slow_hot
+.tran 641.8p 0.75m 0 641.8p
 
 .control
 set wr_singlescale

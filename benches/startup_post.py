@@ -8,7 +8,7 @@ import xomeasure as xm
 
 TARGET_V = 0.4
 SETTLED_CYCLES = 2000
-GROWTH_BAND = (1e-3, 0.1)
+GROWTH_BAND = (5e-3, 0.1)
 
 
 def main():

@@ -91,7 +91,10 @@ Findings of the first review
      - The plant gain does not depend on R1, so a pure integrator loop has four times less damping
        with a 15 Ω crystal.
      - R_z in series with C_int (2.3 MΩ and 20 pF at tt, 50 µs), and 1 pF on VCTRL.
-     - loop_ring row of the model, not built yet, and listed in signoff/pending.
+     - loop_ring row of the model (worse of 15 Ω and 60 Ω, 10 ms from the thermal level,
+       parameters fitted from the extracted blocks at each corner), CI run of commit b642c97:
+       0 % at the four corners; regulation_15 and amplitude rows on transistors flat and balanced
+       at the four corners. Closed. The model's limits are under L6.
    * - D9
      - minor
      - The frequency budget missed M1's gate accumulation and the trapezoidal error.
@@ -107,14 +110,18 @@ Findings of the first review
    * - D11
      - minor
      - An 11-bit counter wraps, so a 58 MHz or 90 MHz clock can read as a good count.
-     - The counter saturates.
-     - logic_bench row; the self-test logic is not built yet, and is listed in signoff/pending.
+     - The counter saturates at 2,047.
+     - logic_bench row (tb_selftest: 79 checks over 17 cases, 58 MHz and 90 MHz among them, and
+       tb_model_clock on the model's clock), CI run of commit b642c97: 0 failures. The planted
+       fault selftest_wraps (the counter wraps) fails logic_bench in the same run. Closed.
    * - D12
      - minor
      - A regulation search of several serial runs a corner would take too long for CI.
      - One closed-loop run a corner at 200 points a cycle, with XI, VCTRL and the hold node preset.
      - CI time printed by .ci/run: 8 min 40 s on 8 cores on the first landing, from a fresh clone
-       with an empty HOME. With the extracted blocks and the 15 Ω bench the time grew; see L7.
+       with an empty HOME. With the extracted blocks, the 15 Ω bench and the model the time grew;
+       see L7. The model fault sits on the startup row, so it reruns one regulation bench, at
+       slow_hot: the three planted faults took 300 s together in the CI run of commit b642c97.
    * - D13
      - minor
      - MIM plates wider than 40 µm in both directions break rule capm.6.
@@ -125,7 +132,11 @@ Findings of the first review
      - minor
      - Arithmetic slips in the plan's start-up budget.
      - Corrected in the plan.
-     - startup row of the model, not built yet, and listed in signoff/pending.
+     - startup row of the model, CI run of commit b642c97: 0.583 ms at slow_hot (0.51 ms tt,
+       0.51 ms slow_cold, 0.44 ms fast_cold) from the thermal level of about 0.35 µV. The model
+       starts the clock once XI exceeds the buffer's smallest squared amplitude, which the fit
+       finds at or below 1 mV, so clk_good rises after the first whole self-test window that
+       follows, well before XI reaches its set point. Closed.
 
 Crossings
 ---------
@@ -133,7 +144,10 @@ Crossings
 Every whole-macro bench ran once on the present design (commit d42a6b0, extracted core, mirror and
 detector) at the five crossings that the specification's ranges allow, with
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``. No bench stopped working and no row
-was missed, so no crossing became a row of its own. At a crossing the regulation benches start
+was missed, so no crossing became a row of its own. The clock bench was run again at the five crossings after it
+moved to the settled-state presets (commit b642c97 and the change after it, which starts a
+crossing 7 % below the table's amplitude and waits 150 cycles); its column holds those runs, with
+XI's envelope growing at 0.72 to 1.00 of R1/(2·L1) in the window. At a crossing the regulation benches start
 from the settled state of the table corner of the same process nearest in temperature and settle
 for 4,000 cycles.
 
@@ -150,7 +164,7 @@ for 4,000 cycles.
      - pn_floor_dbc
    * - ff, 1.62 V, 85 °C, typical R and C
      - 406.4 / 155.2
-     - +8.9, 51.1
+     - +11.2, 51.0
      - 425.0 / 426.1
      - −0.24 / +0.26
      - 0
@@ -158,7 +172,7 @@ for 4,000 cycles.
      - −151.2
    * - ss, 1.62 V, −40 °C, low R and C
      - 513.0 / 226.5
-     - +24.9, 50.6
+     - +22.3, 50.7
      - 449.4 / 450.4
      - −0.10 / +0.02
      - 0
@@ -166,7 +180,7 @@ for 4,000 cycles.
      - −153.6
    * - ff, 1.98 V, −40 °C, high R and C
      - 459.1 / 186.8
-     - −3.2, 50.8
+     - −4.2, 50.9
      - 421.9 / 422.4
      - −0.01 / +0.12
      - 0
@@ -174,7 +188,7 @@ for 4,000 cycles.
      - −154.5
    * - ss, 1.62 V, 85 °C, low R and C
      - 438.4 / 173.3
-     - +23.7, 50.7
+     - +17.8, 50.6
      - 447.9 / 449.1
      - −0.16 / +0.27
      - 0
@@ -182,7 +196,7 @@ for 4,000 cycles.
      - −150.8
    * - ff, 1.62 V, 85 °C, high R and C
      - 369.8 / 137.9
-     - −6.4, 51.1
+     - −5.0, 51.1
      - 413.4 / 414.5
      - −0.29 / +0.33
      - 0
@@ -220,8 +234,10 @@ Cases of the second review
        rest with TM high, a good die needs 4.8 ms to 8 ms, longer than the 3 ms start-up figure.
      - The screen is defined as a start from rest with TM high and a wait of 10 ms before
        clk_good is read (README, Modes).
-     - A good and a weak die through the model bench. The model is not built yet, and the case is
-       listed in signoff/pending as margin-screen.
+     - Rows margin_good and margin_weak of signoff/xo26.toml (model, from rest with TM high,
+       clk_good read 10 ms later), CI run of commit b642c97: a die with 110 Ω of test-mode Rn
+       raises clk_good at 3.03 ms to 3.17 ms over the four corners, one with 50 Ω never does.
+       Closed.
    * - 2
      - In test mode the oscillation limits itself at an amplitude that hand estimates put near
        90 mV to 120 mV at slow_hot, below the 150 mV of the plan, and no run clocked the buffer
@@ -289,6 +305,11 @@ the CI run.
      - clock bench (schematic): xi_peak_mv 414.9 tt, 389.7 slow_hot, 389.3 slow_cold, 444.2
        fast_cold; xi_rate_share +1.18, +0.99, +0.97, +1.92; f_err_ppm −13.8, −3.2, +0.3, −25.4;
        duty_pct 50.6, 51.0, 50.9, 50.5. The envelope still grows slowly in the window. Closed.
+       The clock bench now starts from the regulation bench's settled state of its corner and
+       judges 100 cycles after 30 (extracted blocks, CI run of commit b642c97): xi_peak_mv 430.9,
+       415.9, 412.9, 455.6; xi_rate_share −0.006, +0.003, −0.008, −0.026; f_err_ppm +4.9, −7.6,
+       −7.1, +19.7; duty_pct 50.59, 50.89, 50.75, 50.51. From another corner's state or on the
+       schematic it waits 350 cycles before the window.
    * - L3
      - minor
      - At slow_hot in the start-up state the group cascodes kept 24 mV above saturation.
@@ -327,8 +348,15 @@ the CI run.
      - regulation_15 bench and row (project's own, 300 mV to 600 mV, flat and balanced), extracted
        blocks, CI run of commit d42a6b0: 432.1 mV tt, 417.5 mV slow_hot, 413.7 mV slow_cold,
        456.8 mV fast_cold, OTA inputs within 0.5 mV; at the five crossings 414.5 mV to 450.4 mV
-       (Crossings below). Closed on transistors. The model's part (loop_ring) is open with the
-       model.
+       (Crossings below). Closed on transistors. The model carries XI's mean as a state (slope
+       and time constant fitted from the core's runs), the detector's response to a step of that
+       mean and the pole on VCTRL, and its loop_ring row reads 0 % with both crystals at the four
+       corners (CI run of commit b642c97), in agreement with the 15 Ω transistor row. In the model
+       the path through XI's mean is negative feedback through a high-pass and three real poles,
+       so it cannot ring on its own: the limit cycle that the old 0.7 MHz coupling corner gave on
+       transistors needed more lag than the model holds (the peak follower's one-sided response
+       is not modelled), and loop_ring would not have shown it. The transistor row stays the
+       evidence for the 15 Ω loop.
    * - L7
      - minor
      - Long regulation runs approach signoff's 30-minute limit and the CI aim.
@@ -341,10 +369,11 @@ the CI run.
        of four 3 µs runs. Both regulation benches run at 100 points a cycle, the mirror is drawn
        with two fingers a unit, and the 15 Ω loop is a bench of its own.
      - CI time printed by .ci/run on a fresh clone: 31 min 33 s at commit d42a6b0, 30 min 55 s at
-       commit 6b5a9ef and 29 min 33 s at commit 9d44dee, against 58 min 22 s before. The spec check takes 18 min, each extracted
-       regulation run about 5.5 minutes under the full load, and the planted fault's clock run at
-       tt another 12.6 minutes after the spec check. Open (pending row ci-time), and the model's compression runs are open with the
-       model.
+       commit 6b5a9ef and 29 min 33 s at commit 9d44dee, against 58 min 22 s before. The clock
+       bench then moved to the regulation table's settled states (30 cycles and 100 judged instead
+       of 150 and 300), which cut its runs from 11.5 to under 3 minutes of one core. The model's
+       block runs start from DC solutions (each compression run 30 µs of the core alone, about 5 s)
+       and go three at a time beside the judged loop, about 30 s a corner. CI_TIME_TEXT
 
 Mismatch
 --------
@@ -374,3 +403,64 @@ mirror and detector.
 
 The figures come from the CI run of ``signoff run signoff/xo26.toml`` named in the README. The
 negr_mc row (100 samples at slow_hot) gave 354.4 Ω to 377.9 Ω there.
+
+Model and self-test
+-------------------
+
+The regulation bench fits the model at each corner from block runs of the extracted core, mirror
+and detector and the OTA and buffer schematics, and runs it beside the judged transistor loop.
+Figures from the CI run of commit b642c97.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - XI peak, model / transistors (mV)
+     - 433.8 / 431.4
+     - 420.0 / 416.3
+     - 415.4 / 413.2
+     - 458.1 / 455.8
+   * - model_err_pct
+     - 0.56
+     - 0.87
+     - 0.52
+     - 0.50
+   * - VCTRL, model / transistors (V)
+     - 0.772 / 0.743
+     - 0.784 / 0.745
+     - 0.796 / 0.769
+     - 0.758 / 0.733
+   * - model_startup_ms
+     - 0.51
+     - 0.58
+     - 0.51
+     - 0.44
+   * - margin screen, 110 Ω die: clk_good at (ms)
+     - 3.10
+     - 3.10
+     - 3.17
+     - 3.03
+   * - selftest_clk_good on the transistor CLK
+     - 1
+     - 1
+     - 1
+     - 1
+
+The model's amplitude follows the detector's balance and lies 0.5 % to 0.9 % above the
+transistors'. Its VCTRL lies 25 mV to 39 mV higher, so the model needs 10 % to 15 % less core
+current than the transistors for the same amplitude. Two contributions are known, both in that
+direction, and were not separated further: the compression is fitted at 200 µA, and at 140 µA it
+reads 2 % to 3 % lower (tt, 0.2 V to 0.36 V); and the model scales the AC Rn of the core, which at
+200 µA is 7 % above the in-phase resistance of the transient runs at 5 mV. Start-up times move in steps of 72 µs, one self-test period, because clk_good
+rises only at the end of a window. The self-test on the transistor CLK runs in its own transistor
+run beside the judged loop (doc/failures/cosim_breakpoints.rst).
+
+The self-test bench (tb_selftest, 79 checks, and tb_model_clock on the model's clock from rest,
+6 checks) reported 0 failures and the reset test 0 unknown outputs. The flow routes the self-test
+with 0 violations on 6,127 µm² (215 cells, 44 flops); worst setup slack 6.42 ns (slow) and hold
+slack 0.099 ns (fast) with the 5 % derate, from ``make flow`` on the commit after b642c97, whose
+flow.py no longer passes the calling make's flags to the flow (doc/failures/flow_under_make.rst).

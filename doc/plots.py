@@ -116,11 +116,10 @@ def noise_bars(spec, out):
         total.append(found["pn_floor_dbc"])
     fig, axis = figure()
     place = np.arange(len(CORNERS))
-    for offset, series, label in ((-0.25, xi, "XI"), (0.0, buffer, "buffer input"), (0.25, total, "sum")):
-        axis.bar(place + offset, series, width=0.25, label=label, bottom=0)
+    for series, label, marker in ((xi, "XI", "o"), (buffer, "buffer input", "s"), (total, "sum", "D")):
+        axis.plot(place, series, marker=marker, linestyle="none", label=label)
     axis.axhline(-150, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_ylim(-175, -140)
-    axis.invert_yaxis()
+    axis.set_ylim(-175, -145)
     axis.set_xticks(place, CORNERS)
     axis.set_ylabel("floor at 1 MHz, estimate (dBc/Hz)")
     axis.legend(fontsize=7)

@@ -171,10 +171,22 @@ def worst(slacks):
 
 # stock flow
 
+def flow_environment():
+    """The environment for the flow's make, without the settings of a make that runs this script.
+
+    Under make test, MAKEFLAGS and MAKELEVEL reach the flow's own make, which then skipped its
+    floorplan rules.
+    """
+    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(CORES))
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "MAKEFILES"):
+        environment.pop(name, None)
+    return environment
+
+
 def flow_variables(work, names):
     command = ["make", "-s", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}"] + [f"print-{name}" for name in names]
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=work, env=flow_environment(), capture_output=True, text=True)
     if result.returncode:
         raise FlowError(f"the flow's variables could not be read: {result.stderr.strip()}")
     values = {}
@@ -193,7 +205,7 @@ def run_flow(work):
 
     # the flow's own log stays out of stdout, where lines such as 'Number of violations = 39'
     # from early router iterations would read as figures
-    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(CORES))
+    environment = flow_environment()
     command = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}", "finish"]
     with open(work / "flow.log", "w") as log:

@@ -196,3 +196,13 @@ def test_command_fails_without_flow(tmp_path, change):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_flow_environment_drops_the_callers_make(monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", " -j3 --jobserver-auth=fifo:/tmp/x")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("FLOW_HOME", "/opt/orfs/flow")
+    environment = flow.flow_environment()
+    assert "MAKEFLAGS" not in environment and "MAKELEVEL" not in environment
+    assert environment["FLOW_HOME"] == "/opt/orfs/flow"
+    assert environment["NUM_CORES"] == str(flow.CORES)

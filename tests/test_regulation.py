@@ -198,3 +198,16 @@ def test_clk_good_at_end_unreadable(tmp_path):
     (tmp_path / "c.txt").write_text(" time v(clk_good)\n0 1\n")
     with pytest.raises(xm.MeasureError):
         regulation.clk_good_at_end(tmp_path / "c.txt", 1.8)
+
+
+def test_schematic_netlist_settles_as_outside_the_table(tmp_path):
+    drawn = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in regulation.DRAWN_CELLS)
+    (tmp_path / "x.spice").write_text(drawn + "* xo_ota\n.subckt xo_ota\n.ends\n")
+    (tmp_path / "s.spice").write_text(drawn.replace("* xo_mirror, extracted by Magic", "* xo_mirror"))
+    assert regulation.extracted(tmp_path / "x.spice")
+    assert not regulation.extracted(tmp_path / "s.spice")
+    exact = regulation.preset(60.0, "tt", "tt", 27.0, table_netlist=True)
+    other = regulation.preset(60.0, "tt", "tt", 27.0, table_netlist=False)
+    assert exact["exact"] and exact["settle"] == regulation.SETTLE_CYCLES
+    assert not other["exact"] and other["settle"] == regulation.SETTLE_UNKNOWN
+    assert other["hold"] == exact["hold"]

@@ -1,0 +1,340 @@
+xo26 datasheet
+==============
+
+xo26 is a 26 MHz Pierce crystal oscillator hard macro on SKY130 with 1.8 V devices. It drives the
+reference clock of a sub-GHz transceiver, starts with at least five times the crystal's worst
+ESR of 60 Ω as negative resistance at 1.62 V, and holds XI near 420 mV peak with an amplitude loop
+that can only reduce the core current. A test pin cuts the start-up current to one third, so that
+a production tester can screen every die for start-up margin, and a self-test counts the clock
+against the tester's reference and raises clk_good.
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - core
+     - NMOS Pierce device M1 (280/0.5 µm, 20 fingers, weak inversion) fed from the mirror, R_LS
+       level shift from XO and R_B from its foot to the gate, so that XO sits about 0.43 V above
+       XI; Ca and Cb as MIM tiles of at most 40 µm.
+   * - mirror
+     - Low-voltage cascode mirror of 10 µA units from IREF: 30 units to the core in three groups
+       (two are cut in test mode), sinks for the level shift, the detector, the OTA and the buffer,
+       and a low-threshold steal device on VCTRL that takes current from the core branch only.
+   * - detector
+     - AC-coupled source-follower peak detector and a matched replica; the set point is a
+       res_high_po drop whose current tracks the resistor.
+   * - OTA
+     - Five-transistor OTA with a PMOS pair, integrating VDET − VREF onto C_int (about 20 pF)
+       through R_z (about 1.9 MΩ), with 1 pF on VCTRL.
+   * - buffer
+     - AC-coupled NMOS stage starved at 40 µA from IBUF with its gate biased from a replica,
+       then three inverters into 200 fF.
+   * - self-test
+     - xo26_selftest on sky130_fd_sc_hd: an 11-bit saturating edge counter in the clk_xo domain,
+       windows of 64 ref_clk cycles, a two-flop synchroniser each way and a toggle handshake.
+
+At power-up C_int is at 0 V and the core gets its full 300 µA. The amplitude grows at
+(Rn − R1)/(2·L1) from the thermal level until the detector and its replica balance, and the OTA
+then raises VCTRL until the core current just sustains the set point.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V; VSS is the only net that taps the substrate
+   * - XI
+     - analog
+     - crystal pin on the gate of M1
+   * - XO
+     - analog
+     - crystal pin on the drain of M1
+   * - IREF
+     - input
+     - reference current, 10 µA sunk from the pin
+   * - TM
+     - input
+     - margin screen when high: start-up core current cut to one third
+   * - CLK
+     - output
+     - buffered clock into at most 200 fF
+   * - clk_xo
+     - self-test input
+     - CLK of the macro
+   * - ref_clk
+     - self-test input
+     - tester reference clock, 1 MHz
+   * - rst_n
+     - self-test input
+     - asynchronous reset, active low, released synchronously in each clock domain
+   * - clk_good
+     - self-test output
+     - high after a window with 1,656 to 1,672 clk_xo edges (ref_clk domain)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - −40 °C to 85 °C
+   * - Crystal
+     - 26 MHz fundamental, L1 9.4 mH, C1 4 fF, C0 2 pF, ESR up to 60 Ω, rated load 8 pF
+   * - Board and package
+     - 1 pF between XI and XO, 2 pF from each pin to VSS
+   * - IREF
+     - 10 µA through at least 10 MΩ
+   * - CLK load
+     - 200 fF
+   * - ref_clk
+     - 1 MHz; the verdict is correct for 0.994 MHz to 1.003 MHz with the crystal at 25.9605 MHz
+
+The corners are tt (1.8 V, 27 °C), slow_hot (ss, 1.62 V, 85 °C, high R and C), slow_cold (ss,
+1.62 V, −40 °C, high R and C) and fast_cold (ff, 1.98 V, −40 °C, low R and C).
+
+Electrical characteristics
+--------------------------
+
+Every figure below was made by the CI run of ``signoff run signoff/xo26.toml`` at commit b642c97
+on a fresh clone, except the flow's, which come from ``make flow`` on the commit after it. The
+source column says whether a figure comes from the extracted layout (core, mirror and detector
+extracted with capacitance, OTA and buffer as schematics), the schematic or the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Source
+   * - Negative resistance, start-up bias, 26 MHz (Ω)
+     - ≥ 300
+     - 446.0
+     - 367.2
+     - 446.3
+     - 523.2
+     - extracted
+   * - Lowest negative resistance of 100 mismatch samples (Ω)
+     - ≥ 180
+     -
+     - 354.4
+     -
+     -
+     - extracted
+   * - Negative resistance in test mode (Ω)
+     - 90 to 270
+     - 178.3
+     - 137.0
+     - 180.4
+     - 234.3
+     - extracted
+   * - Clock frequency against the crystal at 8 pF (ppm)
+     - ± 50
+     - +4.9
+     - −7.6
+     - −7.1
+     - +19.7
+     - extracted
+   * - Duty cycle into 200 fF (%)
+     - 45 to 55
+     - 50.6
+     - 50.9
+     - 50.7
+     - 50.5
+     - extracted
+   * - Regulated XI peak, 60 Ω crystal (mV)
+     - 300 to 600
+     - 431.4
+     - 416.3
+     - 413.2
+     - 455.8
+     - extracted
+   * - Regulated XI peak, 15 Ω crystal (mV)
+     - 300 to 600
+     - 432.1
+     - 417.5
+     - 413.7
+     - 456.8
+     - extracted
+   * - VCTRL in regulation, 60 Ω / 15 Ω (V)
+     -
+     - 0.743 / 0.846
+     - 0.745 / 0.885
+     - 0.769 / 0.869
+     - 0.733 / 0.809
+     - extracted
+   * - Supply current in regulation (mA)
+     - ≤ 0.6 at tt
+     - 0.310
+     - 0.321
+     - 0.315
+     - 0.306
+     - extracted
+   * - Bias settling after a 10 µs supply ramp (µs)
+     - ≤ 200
+     - 11.9
+     - 15.5
+     - 16.4
+     - 9.1
+     - extracted
+   * - Phase-noise floor at 1 MHz, estimate from .noise (dBc/Hz)
+     - ≤ −150, stretch
+     - −152.5
+     - −151.4
+     - −154.3
+     - −153.8
+     - extracted
+   * - Start-up to clk_good from the thermal level (ms)
+     - ≤ 3 at slow_hot
+     - 0.51
+     - 0.58
+     - 0.51
+     - 0.44
+     - model
+   * - Amplitude loop ringing, worse of 15 Ω and 60 Ω (%)
+     - ≤ 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - Regulated XI peak, model (mV) and its difference from the transistors (%)
+     - ≤ 10 %
+     - 433.8, 0.56
+     - 420.0, 0.87
+     - 415.4, 0.52
+     - 458.1, 0.50
+     - model
+   * - Margin screen, 110 Ω die: clk_good at (ms); 50 Ω die
+     - high at 10 ms; low
+     - 3.10; low
+     - 3.10; low
+     - 3.17; low
+     - 3.03; low
+     - model
+   * - Self-test on the transistor clock: clk_good at the end
+     - high
+     - high
+     - high
+     - high
+     - high
+     - extracted, RTL
+   * - Self-test bench failures; outputs unknown after reset
+     - 0; 0
+     - 0; 0
+     -
+     -
+     -
+     - RTL
+   * - Self-test routing violations; worst setup and hold slack at slow and fast Liberty with a
+       5 % derate (ns)
+     - 0; ≥ 0; ≥ 0
+     - 0; 6.42; 0.099
+     -
+     -
+     -
+     - flow
+
+Mismatch over 30 fixed-seed samples: test-mode Rn 133.0 Ω to 143.4 Ω at slow_hot and 226.9 Ω to
+247.6 Ω at fast_cold, the detector's set point 387.3 mV to 449.0 mV at slow_hot and 417.1 mV to
+503.3 mV at fast_cold, and duty 48.2 % to 50.9 % at slow_cold, all extracted. At the five crossings
+of process, supply and temperature the regulated XI peak lay between 413.4 mV and 449.4 mV (runs on
+commit d42a6b0, design review, Crossings).
+
+The self-test occupies 6,127 µm² on sky130_fd_sc_hd (215 cells, 44 flops). The drawn blocks take
+16,718 µm² (core), 12,838 µm² (mirror) and 8,999 µm² (detector).
+
+Modes
+-----
+
+**Start-up.** At power-up the bias settles within 20 µs. The core then starts with its full
+300 µA and the amplitude grows from the thermal level with a time constant of 2·L1/(Rn − R1),
+about 60 µs at slow_hot. The clock starts as soon as the buffer squares XI, which it does from
+1 mV or less in its block run (a simulation without noise), so the self-test sees a correct count
+long before the amplitude reaches its set point.
+clk_good rises at the end of the first whole window after the clock starts.
+
+**Regulation.** The detector and its replica balance when XI's peak equals the set point. The OTA
+integrates their difference, and VCTRL settles near 0.74 V with a 60 Ω crystal and near 0.85 V
+with a 15 Ω one, where the steal device leaves just the current that sustains the set point.
+
+**Test mode and the margin screen.** With TM high, two of the three groups of core units are cut,
+the loop winds VCTRL down to 0 V, and the oscillation limits itself. The screen is a start from
+rest with TM already high and a read of clk_good 10 ms later. A die whose test-mode Rn is 110 Ω
+passes, at about 3.1 ms in the model, and one with 50 Ω never starts. Raising TM while the
+oscillator runs is not a screen, because a weak die's amplitude decays only at the crystal's own
+rate and clk_good stays high for milliseconds.
+
+**Self-test.** The self-test counts rising edges of clk_xo in windows of 64 ref_clk cycles, with a
+gap of 8 cycles for the count to return. clk_good is raised after a window with 1,656 to 1,672
+edges (1,664 ± 0.5 %). It falls after a bad window, after two windows with no count, and when a
+count arrives after a window that returned none, so that a clock that stops for a whole window
+cannot pass. The counter saturates at 2,047, so clocks near 58 MHz or 90 MHz cannot wrap onto a
+good count. rst_n clears both domains at once and is released through two flops in each.
+
+Integration
+-----------
+
+The crystal connects between XI and XO with no external load capacitors: Ca and Cb are on chip and
+set the rated 8 pF with the board's 1 pF across the pins and 2 pF from each pin. A crystal with more
+than 60 Ω of ESR, or more board capacitance, lowers the start-up margin, which the margin screen
+reads on every die. Keep XI short and guarded by VSS, because the detector and the buffer read it
+directly. IREF must be a 10 µA sink with at least 10 MΩ of output resistance; with IREF open the core
+stays dead and clk_good stays low. TM is a logic input referred to VDD and must be held low in
+operation. The self-test needs ref_clk at 1 MHz from the tester and a reset pulse at power-up; its
+verdict is ready one to two self-test periods (72 µs each) after the clock starts.
+
+Curves
+------
+
+.. figure:: rn_current.png
+
+   Small-signal Rn of the extracted core against core current, in the start-up bias, from the model
+   fit of the CI run named above.
+
+.. figure:: startup_envelope.png
+
+   XI envelope from rest: the whole macro on transistors (make startup) and the model, shifted in
+   time to start at the transistor run's seed.
+
+.. figure:: amplitude_corners.png
+
+   Regulated XI peak on transistors at the four corners (CI run) and the five crossings (crossing
+   runs on commit d42a6b0).
+
+.. figure:: noise_floor.png
+
+   Phase-noise floor at 1 MHz offset, an estimate from .noise: XI, the buffer's input-referred
+   noise, and their sum.
+
+.. figure:: layout_core.png
+
+   xo_core layout.
+
+.. figure:: layout_mirror.png
+
+   xo_mirror layout.
+
+.. figure:: layout_detector.png
+
+   xo_detector layout.

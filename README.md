@@ -9,8 +9,11 @@ current to one third, so that production test can screen every die for margin.
 The five analog blocks are hand-written SPICE subcircuits in `xo26/`, sized from gm/Id tables that
 `gmid/gmid.py` generates from the PDK's models. The core, the mirror and the detector are drawn by
 short klayout.db scripts in `layout/`, and every whole-macro bench simulates their extracted
-netlists. The real-number model, the self-test logic that raises clk_good and the datasheet are
-not built yet (see signoff/pending).
+netlists. A real-number SystemVerilog model in `model/` takes its parameters from block runs at
+each corner and covers start-up, the amplitude loop and the margin screen. The self-test in
+`logic/` counts CLK edges against the tester's reference clock and raises clk_good, and goes
+through the stock OpenROAD flow on sky130_fd_sc_hd (`flow/`). The datasheet is
+doc/datasheet.rst.
 
 ## Block diagram
 
@@ -30,37 +33,46 @@ their difference onto C_int and can only steal current from the core branch.
 ## Results
 
 Each cell gives the schematic figure and then the extracted one (core, mirror and detector drawn
-and extracted, OTA and buffer as schematics). The extracted figures come from the CI run of
-`signoff run signoff/xo26.toml` at commit d42a6b0 on a fresh clone (31 min 33 s on 8 cores). That
-run ended in SIGNOFF FAIL only because signoff/pending still listed the amplitude row, which it
-met; the row has been removed since, and the CI runs at commits 6b5a9ef (30 min 55 s) and
-9d44dee (29 min 33 s) ended in SIGNOFF OPEN with every figure the same. Schematic figures come from `signoff sim signoff/xo26.toml
-BENCH --corner CORNER --schematic` on earlier states of the design: those marked A before the
-OTA's input pair went from l = 1 µm to 2 µm, those marked B also before the detector's gate
-resistors were halved (the coupling corner moved from 2.7 MHz to 5.4 MHz). Neither change enters
-the start-up bias of negr, noise and powerup, and the OTA change moved no clock figure of the
-extracted runs by more than 0.001 ppm or 0.001 %.
+and extracted, OTA and buffer as schematics). The extracted figures and the model's come from the
+CI run of `signoff run signoff/xo26.toml` at commit b642c97 on a fresh clone (26 min 8 s on
+8 cores while `make startup` held two of them). That run ended in SIGNOFF FAIL only because the
+flow bench could not run under make (doc/failures/flow_under_make.rst); every other row was met
+and the three planted faults were caught. The flow figures come from `make flow` after the fix.
+Schematic figures come from `signoff sim signoff/xo26.toml BENCH --corner CORNER --schematic` on
+earlier states of the design: those marked A before the OTA's input pair went from l = 1 µm to
+2 µm, those marked B also before the detector's gate resistors were halved (the coupling corner
+moved from 2.7 MHz to 5.4 MHz). Neither change enters the start-up bias of negr, noise and
+powerup. Unmarked schematic figures come from the present design: the clock bench on the
+schematic starts XI 7 % below the extracted blocks' settled level and reads f and duty while the
+envelope grows at 0.56 to 1.15 of R1/(2·L1).
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | negr: negative resistance, start-up (Ω) | ≥ 300 | 463.5 B / 446.0 | 382.8 B / 367.2 | 463.5 B / 446.3 | 539.0 B / 523.2 | met on the extracted blocks |
 | negr_mc: lowest of 100 mismatch samples (Ω) | ≥ 180 at slow_hot | | / 354.4 | | | met |
 | negr_test: test mode (Ω) | 90 to 270 | 188.2 B / 178.3 | 144.4 B / 137.0 | 189.8 B / 180.4 | 247.8 B / 234.3 | met |
-| main_tt, main: clock frequency error (ppm) | ± 50 | −13.8 B / +9.7 | −3.2 B / −6.5 | +0.3 B / −4.1 | −25.4 B / +25.7 | met |
-| duty: buffered clock (%) | 45 to 55 | 50.6 B / 50.7 | 51.0 B / 50.9 | 50.9 B / 50.8 | 50.5 B / 50.6 | met |
+| main_tt, main: clock frequency error (ppm) | ± 50 | +8.0 / +4.9 | −2.3 / −7.6 | −2.3 / −7.1 | +27.9 / +19.7 | met |
+| duty: buffered clock (%) | 45 to 55 | 50.7 / 50.6 | 50.9 / 50.9 | 50.9 / 50.7 | 50.8 / 50.5 | met |
 | amplitude: regulated XI peak (mV) | 300 to 600 | 422.3 A / 431.4 | 407.1 A / 416.3 | 405.4 A / 413.2 | 449.1 A / 455.8 | met |
 | idd: supply current, regulated (mA) | ≤ 0.6 at tt | 0.299 A / 0.310 | | | | met |
 | bias_startup: settling after the supply ramp (µs) | ≤ 200 | 11.7 B / 11.9 | 15.2 B / 15.5 | 16.0 B / 16.4 | 8.9 B / 9.1 | met |
 | pn_floor: phase-noise floor at 1 MHz, estimate from .noise, XI and buffer (dBc/Hz) | ≤ −150, stretch | −152.5 B / −152.5 | −151.4 B / −151.4 | −154.3 B / −154.3 | −153.8 B / −153.8 | met, an estimate |
 | tm_clock: test-mode XI cycles without a full CLK pulse | 0 | 0 B / 0 | 0 B / 0 | 0 B / 0 | 0 B / 0 | met |
-| startup, loop_ring, model_agree (model) | | | | | | not built |
-| logic_bench, logic_reset, flow_drc, flow_setup, flow_hold (self-test logic) | | | | | | not built |
+| startup: start-up to clk_good from the thermal level (ms, model) | ≤ 3 at slow_hot | 0.51 | 0.58 | 0.51 | 0.44 | met |
+| loop_ring: envelope ringing, worse of 15 Ω and 60 Ω (%, model) | ≤ 2 | 0 | 0 | 0 | 0 | met |
+| model_agree: model against transistor amplitude (%) | ≤ 10 | 0.56 | 0.87 | 0.52 | 0.50 | met |
+| logic_bench: failed checks of the self-test bench | 0 | 0 | | | | met |
+| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
+| flow_drc: routing and antenna violations | 0 | 0 | | | | met |
+| flow_setup: worst setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 6.42 | | | | met |
+| flow_hold: worst hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.099 | | | | met |
 
 The schematic amplitudes (A) came from 4,300-cycle runs of the earlier regulation bench. The
 extracted detector sets the amplitude about 2 % higher than the schematic one. The clock frequency
-moves by up to 51 ppm from schematic to extracted at fast_cold, upwards although extraction adds
-about 0.4 pF on XI and 0.5 pF on XO (the met4-over-met3 capacitance under every MIM plate), and
-negr reads 7.31 pF against 7.64 pF at tt; the cause is not found yet. The extracted core reads 2 %
+on the extracted blocks lies 3 ppm to 8 ppm below the schematic one, in the direction of the
+0.4 pF on XI and 0.5 pF on XO that extraction adds (the met4-over-met3 capacitance under every MIM
+plate). The earlier clock bench, which read both netlists while the envelope grew at up to twice
+R1/(2·L1), had put the extracted frequency 51 ppm above the schematic one at fast_cold. The extracted core reads 2 %
 to 4 % less Rn for the same added capacitance.
 
 Rows of the project's own configuration, extracted, from the same CI run:
@@ -69,6 +81,9 @@ Rows of the project's own configuration, extracted, from the same CI run:
 |---|---|---|---|---|---|
 | regulation_15: XI peak with a 15 Ω crystal, flat and balanced (mV) | 300 to 600 | 423.0 A / 432.1 | 397.1 B / 417.5 | 393.7 B / 413.7 | 430.4 B / 456.8 |
 | tm_level: test-mode envelope rate at the preset | ≥ 0 | 0.184 | 0.074 | 0.102 | 0.292 |
+| selftest_transistor: clk_good at the end of the co-simulated transistor run | 1 | 1 | 1 | 1 | 1 |
+| margin_good: clk_good 10 ms after a start with TM high, 110 Ω die (model) | 1 | 1 | 1 | 1 | 1 |
+| margin_weak: the same, 50 Ω die (model) | 0 | 0 | 0 | 0 | 0 |
 | negr_test_mc: 30 samples (Ω) | 90 to 270 | | 133.0 to 143.4 | | 226.9 to 247.6 |
 | set_point_mc: detector set point, 30 samples (mV) | 300 to 600 | | 387.3 to 449.0 | | 417.1 to 503.3 |
 | duty_mc: buffer duty at 400 mV, 30 samples (%) | 45 to 55 | | | 48.2 to 50.9 | |
@@ -106,16 +121,23 @@ schematics, and a regulation run takes about twice as long on them.
 
 ## Use
 
-    make run     # the whole macro at tt: clock and regulation benches, printing their figures
-    make test    # what CI runs: gm/Id tables, unit tests, signoff run on every configuration
+    make run      # the whole macro at tt: clock and regulation benches, printing their figures
+    make test     # what CI runs: gm/Id tables, unit tests, signoff run on every configuration
+    make flow     # the self-test through the OpenROAD flow and STA, alone
+    make startup  # the whole macro from rest at tt and slow_hot, outside CI
+    make plots    # the datasheet's curves from the last sign-off run and make startup
 
 `make run CORNER=slow_hot` runs another corner. On the extracted blocks a regulation run takes
-about 5 minutes of one core at a corner of its preset table and about 25 minutes at any other
-corner, where it settles for 4,000 cycles.
+about 6 minutes at a corner of its preset table (with the model's block runs and the self-test
+run beside it, about 13 minutes of CPU), and about 25 minutes at any other corner or on the
+schematic, where it settles for 4,000 cycles, because its table holds settled states of the
+extracted blocks.
 `make gmid` regenerates the committed gm/Id tables and their chart, doc/gmid.png.
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest
-(matplotlib for `make gmid` only), GNU make and patch, and the sign-off command `signoff`. Sign-off
+The project needs ngspice 45 (with its Icarus bridge for d_cosim), the sky130A PDK under
+`$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD and OpenSTA with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest (matplotlib for
+`make gmid` and `make plots` only), GNU make and patch, and the sign-off command `signoff`. Sign-off
 is `signoff run signoff/xo26.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which CI prints.
 
@@ -129,6 +151,15 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 | IREF | input | reference current, 10 µA sunk from the pin |
 | TM | input | margin screen when high, start-up core current cut to one third |
 | CLK | output | buffered clock, 200 fF load |
+
+The self-test `xo26_selftest` (logic/xo26_selftest.sv) sits beside the macro:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk_xo | input | CLK of the macro |
+| ref_clk | input | tester reference clock, 1 MHz |
+| rst_n | input | asynchronous reset, active low, released in each clock domain through two flops |
+| clk_good | output | high after a window of 64 ref_clk cycles with 1,656 to 1,672 rising edges of clk_xo (ref_clk domain) |
 
 ## Blocks
 
@@ -158,21 +189,27 @@ still grows, so the self-limited level lies above that, and the buffer bench squ
 70 mV.
 
 The margin screen is a start from rest with TM high. The tester powers the die up with TM already
-high and reads clk_good 10 ms later. By hand estimate, a good die at the budgeted 110 Ω of
-test-mode margin needs about 4.8 ms to reach clk_good and one at 90 Ω about 8 ms, so the 3 ms
-start-up figure does not apply in test mode. The model bench that will check this sequence is not
-built yet. Raising TM while the oscillator runs is not a screen: a weak die's amplitude
-decays only with the crystal's own time constant, and clk_good stays high for milliseconds.
+high and reads clk_good 10 ms later. In the model, a die with 110 Ω of test-mode Rn raises
+clk_good at 3.03 ms to 3.17 ms over the four corners and one with 50 Ω never does (rows
+margin_good and margin_weak), so the 3 ms start-up figure does not apply in test mode. Raising TM
+while the oscillator runs is not a screen: a weak die's amplitude decays only with the crystal's
+own time constant, and clk_good stays high for milliseconds.
 
 ## Verification
 
 | Bench | Runs | Figures |
 |---|---|---|
 | benches/negr.sp | AC probe in place of the motional arm, start-up bias, normal and test mode | rn_ohm, rn_test_ohm |
-| benches/clock.sp | 17 µs on the crystal at 1,000 points a cycle, VCTRL, hold node and motional current preset near the regulated point, judged after 150 cycles | xi_peak_mv, xi_rate_share, f_err_ppm, duty_pct (the last two only while sustained) |
+| benches/clock.py | the regulation bench's settled state and detector balance, 30 cycles and then 100 judged on the crystal at 1,000 points a cycle; from another corner's state or on the schematic, XI 7 % below it and 150 cycles before the window | xi_peak_mv, xi_rate_share, f_err_ppm, duty_pct (the last two only while sustained) |
 | benches/regulation.py | one closed-loop run at 100 points a cycle from the settled state of the corner (VCTRL, hold node, motional current, XI, ILS and XO means, detector output at balance), 600 cycles to settle and 300 judged, 4,000 to settle at a corner outside the table | xi_peak_mv (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv, vds_crest_mv |
+| model/fit.py (inside the regulation bench) | block runs beside the judged loop: the core's Rn against current and its compression and XI mean against amplitude, the mirror's current against VCTRL in both modes, the detector's transfer and its response to a step of XI's mean, the OTA's gm, range and loop impedance, the buffer's smallest squared amplitude | model parameters (params.json in the run folder) |
+| model/model.py (inside the regulation bench) | the model in Verilator from the thermal level: 10 ms with 60 Ω and 15 Ω crystals, the self-test in the loop, and the margin screen with TM high for dies of 110 Ω and 50 Ω test-mode Rn | model_startup_ms, model_ring_pct, model_xi_peak_mv, model_err_pct, margin_good_clk_good, margin_weak_clk_good |
+| selftest run (inside the regulation bench) | the transistor loop from the same state, 560 cycles at 50 points a cycle, with the self-test RTL on CLK through d_cosim and ref_clk at 8 MHz (band scaled to 207 to 209 counts) | selftest_clk_good |
 | regulation_15 (the same script) | a 15 Ω crystal, presets of its own | as regulation |
 | benches/powerup.sp | 10 µs supply ramp, motional arm damped to 2 kΩ | settle_us |
+| benches/startup.sp (make startup, outside CI) | the whole macro from a 2.5 mV seed at 60 points a cycle for 0.75 ms, tt and slow_hot | t_target_us, peak_mv, settled_mv, overshoot_pct, growth_tau_us |
+| logic/selftest.py | tb_selftest (17 cases on behavioural clocks), tb_model_clock (the model's clock from rest, good and weak die) and the reset test, in Icarus | failures, unknown_outputs |
+| flow/flow.py | the stock OpenROAD flow on sky130hd with slow and fast corners, then OpenSTA on the routed netlist and SPEF at slow and fast Liberty with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 | benches/noise.sp | .noise at the start-up operating point, an estimate, XI and the buffer's input-referred noise | pn_floor_dbc, xi_floor_dbc, buffer_floor_dbc |
 | benches/clock_tm.sp | test mode at the self-limited level | tm_missing_pulses, tm_xi_rate_share |
 | benches/buffer_duty.sp | the buffer alone at 400 mV, for mismatch samples | duty_pct |
