@@ -111,8 +111,8 @@ The corners are tt (1.8 V, 27 °C), slow_hot (ss, 1.62 V, 85 °C, high R and C),
 Electrical characteristics
 --------------------------
 
-Every figure below was made by the CI run of ``signoff run signoff/xo26.toml`` at commit b642c97
-on a fresh clone, except the flow's, which come from ``make flow`` on the commit after it. The
+Every figure below was made by the CI run of ``signoff run signoff/xo26.toml`` at commit f6acb08
+on a fresh clone. The
 source column says whether a figure comes from the extracted layout (core, mirror and detector
 extracted with capacitance, OTA and buffer as schematics), the schematic or the model.
 

@@ -66,7 +66,9 @@ Findings of the first review
      - clock_post.py prints f_err_ppm and duty_pct only when XI's envelope decays at less than
        5 % of R1/(2·L1), which is stricter than the plan's half.
      - planted fault iref_misspelt (IREF misspelt in the top level) must fail main_tt in
-       ``signoff run``; tests/test_measure.py checks the decay test on a known ring-down. Closed.
+       ``signoff run``; tests/test_measure.py checks the decay test on a known ring-down. In the
+       CI run of commit f6acb08 the dead core's envelope decayed at 1.02 of R1/(2·L1) from the
+       settled-state preset and main_tt failed. Closed.
    * - D6
      - serious
      - With the integrator preset, a flat-envelope search only measures what the core sustains at
@@ -92,7 +94,7 @@ Findings of the first review
        with a 15 Ω crystal.
      - R_z in series with C_int (2.3 MΩ and 20 pF at tt, 50 µs), and 1 pF on VCTRL.
      - loop_ring row of the model (worse of 15 Ω and 60 Ω, 10 ms from the thermal level,
-       parameters fitted from the extracted blocks at each corner), CI run of commit b642c97:
+       parameters fitted from the extracted blocks at each corner), CI run of commit f6acb08:
        0 % at the four corners; regulation_15 and amplitude rows on transistors flat and balanced
        at the four corners. Closed. The model's limits are under L6.
    * - D9
@@ -112,7 +114,7 @@ Findings of the first review
      - An 11-bit counter wraps, so a 58 MHz or 90 MHz clock can read as a good count.
      - The counter saturates at 2,047.
      - logic_bench row (tb_selftest: 79 checks over 17 cases, 58 MHz and 90 MHz among them, and
-       tb_model_clock on the model's clock), CI run of commit b642c97: 0 failures. The planted
+       tb_model_clock on the model's clock), CI run of commit f6acb08: 0 failures. The planted
        fault selftest_wraps (the counter wraps) fails logic_bench in the same run. Closed.
    * - D12
      - minor
@@ -121,7 +123,7 @@ Findings of the first review
      - CI time printed by .ci/run: 8 min 40 s on 8 cores on the first landing, from a fresh clone
        with an empty HOME. With the extracted blocks, the 15 Ω bench and the model the time grew;
        see L7. The model fault sits on the startup row, so it reruns one regulation bench, at
-       slow_hot: the three planted faults took 300 s together in the CI run of commit b642c97.
+       slow_hot: the three planted faults took 300 s together in the CI run of commit f6acb08.
    * - D13
      - minor
      - MIM plates wider than 40 µm in both directions break rule capm.6.
@@ -132,7 +134,7 @@ Findings of the first review
      - minor
      - Arithmetic slips in the plan's start-up budget.
      - Corrected in the plan.
-     - startup row of the model, CI run of commit b642c97: 0.583 ms at slow_hot (0.51 ms tt,
+     - startup row of the model, CI run of commit f6acb08: 0.583 ms at slow_hot (0.51 ms tt,
        0.51 ms slow_cold, 0.44 ms fast_cold) from the thermal level of about 0.35 µV. The model
        starts the clock once XI exceeds the buffer's smallest squared amplitude, which the fit
        finds at or below 1 mV, so clk_good rises after the first whole self-test window that
@@ -145,8 +147,8 @@ Every whole-macro bench ran once on the present design (commit d42a6b0, extracte
 detector) at the five crossings that the specification's ranges allow, with
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``. No bench stopped working and no row
 was missed, so no crossing became a row of its own. The clock bench was run again at the five crossings after it
-moved to the settled-state presets (commit b642c97 and the change after it, which starts a
-crossing 7 % below the table's amplitude and waits 150 cycles); its column holds those runs, with
+moved to the settled-state presets (commit f6acb08, which starts a crossing 7 % below the
+table's amplitude and waits 150 cycles); its column holds those runs, with
 XI's envelope growing at 0.72 to 1.00 of R1/(2·L1) in the window. At a crossing the regulation benches start
 from the settled state of the table corner of the same process nearest in temperature and settle
 for 4,000 cycles.
@@ -235,7 +237,7 @@ Cases of the second review
      - The screen is defined as a start from rest with TM high and a wait of 10 ms before
        clk_good is read (README, Modes).
      - Rows margin_good and margin_weak of signoff/xo26.toml (model, from rest with TM high,
-       clk_good read 10 ms later), CI run of commit b642c97: a die with 110 Ω of test-mode Rn
+       clk_good read 10 ms later), CI run of commit f6acb08: a die with 110 Ω of test-mode Rn
        raises clk_good at 3.03 ms to 3.17 ms over the four corners, one with 50 Ω never does.
        Closed.
    * - 2
@@ -306,7 +308,7 @@ the CI run.
        fast_cold; xi_rate_share +1.18, +0.99, +0.97, +1.92; f_err_ppm −13.8, −3.2, +0.3, −25.4;
        duty_pct 50.6, 51.0, 50.9, 50.5. The envelope still grows slowly in the window. Closed.
        The clock bench now starts from the regulation bench's settled state of its corner and
-       judges 100 cycles after 30 (extracted blocks, CI run of commit b642c97): xi_peak_mv 430.9,
+       judges 100 cycles after 30 (extracted blocks, CI run of commit f6acb08): xi_peak_mv 430.9,
        415.9, 412.9, 455.6; xi_rate_share −0.006, +0.003, −0.008, −0.026; f_err_ppm +4.9, −7.6,
        −7.1, +19.7; duty_pct 50.59, 50.89, 50.75, 50.51. From another corner's state or on the
        schematic it waits 350 cycles before the window.
@@ -351,7 +353,7 @@ the CI run.
        (Crossings below). Closed on transistors. The model carries XI's mean as a state (slope
        and time constant fitted from the core's runs), the detector's response to a step of that
        mean and the pole on VCTRL, and its loop_ring row reads 0 % with both crystals at the four
-       corners (CI run of commit b642c97), in agreement with the 15 Ω transistor row. In the model
+       corners (CI run of commit f6acb08), in agreement with the 15 Ω transistor row. In the model
        the path through XI's mean is negative feedback through a high-pass and three real poles,
        so it cannot ring on its own: the limit cycle that the old 0.7 MHz coupling corner gave on
        transistors needed more lag than the model holds (the peak follower's one-sided response
@@ -373,7 +375,12 @@ the CI run.
        bench then moved to the regulation table's settled states (30 cycles and 100 judged instead
        of 150 and 300), which cut its runs from 11.5 to under 3 minutes of one core. The model's
        block runs start from DC solutions (each compression run 30 µs of the core alone, about 5 s)
-       and go three at a time beside the judged loop, about 30 s a corner. CI_TIME_TEXT
+       and go three at a time beside the judged loop, about 30 s a corner. The self-test's transistor run (560 cycles) goes beside them. CI
+       time on a fresh clone with an empty HOME: 26 min 8 s at commit b642c97 and 28 min 51 s at
+       commit f6acb08, both while ``make startup`` held two of the 8 cores; in the latter the spec
+       check took 1,365 s (each regulation bench about 10.5 minutes under that load) and the three
+       planted faults 308 s together, led by the model fault's regulation run at slow_hot. Under the
+       30-minute limit; the 20-minute aim is missed.
 
 Mismatch
 --------
@@ -409,7 +416,7 @@ Model and self-test
 
 The regulation bench fits the model at each corner from block runs of the extracted core, mirror
 and detector and the OTA and buffer schematics, and runs it beside the judged transistor loop.
-Figures from the CI run of commit b642c97.
+Figures from the CI run of commit f6acb08.
 
 .. list-table::
    :header-rows: 1
@@ -462,5 +469,13 @@ run beside the judged loop (doc/failures/cosim_breakpoints.rst).
 The self-test bench (tb_selftest, 79 checks, and tb_model_clock on the model's clock from rest,
 6 checks) reported 0 failures and the reset test 0 unknown outputs. The flow routes the self-test
 with 0 violations on 6,127 µm² (215 cells, 44 flops); worst setup slack 6.42 ns (slow) and hold
-slack 0.099 ns (fast) with the 5 % derate, from ``make flow`` on the commit after b642c97, whose
-flow.py no longer passes the calling make's flags to the flow (doc/failures/flow_under_make.rst).
+slack 0.099 ns (fast) with the 5 % derate, in the same CI run. In the CI run of commit b642c97
+the flow could not run under make (doc/failures/flow_under_make.rst).
+
+The three planted faults of signoff/xo26.toml were caught in the same CI run (faults check, 308 s).
+With the OTA's inputs swapped (ota_inputs_swapped), the fitted transconductance is negative, the
+model winds VCTRL to 1.06 V and the core current to 0.1 µA, clk_good never rises and the startup
+row at slow_hot has no figure; the transistor loop from its settled preset drifts too (OTA inputs
+2.7 mV apart, envelope at −0.22 of R1/(2·L1)). With the counter wrapping (selftest_wraps), the
+58 MHz and 90 MHz cases read good counts and the bench reports 2 failures. With IREF misspelt
+(iref_misspelt), main_tt fails as under D5.

@@ -33,11 +33,12 @@ their difference onto C_int and can only steal current from the core branch.
 ## Results
 
 Each cell gives the schematic figure and then the extracted one (core, mirror and detector drawn
-and extracted, OTA and buffer as schematics). The extracted figures and the model's come from the
-CI run of `signoff run signoff/xo26.toml` at commit b642c97 on a fresh clone (26 min 8 s on
-8 cores while `make startup` held two of them). That run ended in SIGNOFF FAIL only because the
-flow bench could not run under make (doc/failures/flow_under_make.rst); every other row was met
-and the three planted faults were caught. The flow figures come from `make flow` after the fix.
+and extracted, OTA and buffer as schematics). The extracted figures, the model's and the logic's
+come from the CI run of `signoff run signoff/xo26.toml` at commit f6acb08 on a fresh clone
+(28 min 51 s on 8 cores while `make startup` held two of them), which ended in SIGNOFF PASS on
+all four configurations with the three planted faults caught. The CI run of commit b642c97 gave
+the same figures for every row but the flow's, whose bench could not run under make there
+(doc/failures/flow_under_make.rst).
 Schematic figures come from `signoff sim signoff/xo26.toml BENCH --corner CORNER --schematic` on
 earlier states of the design: those marked A before the OTA's input pair went from l = 1 µm to
 2 µm, those marked B also before the detector's gate resistors were halved (the coupling corner
@@ -75,7 +76,7 @@ plate). The earlier clock bench, which read both netlists while the envelope gre
 R1/(2·L1), had put the extracted frequency 51 ppm above the schematic one at fast_cold. The extracted core reads 2 %
 to 4 % less Rn for the same added capacitance.
 
-Rows of the project's own configuration, extracted, from the same CI run:
+Rows of the project's own configuration, extracted or from the model, from the same CI run:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
