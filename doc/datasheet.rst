@@ -314,8 +314,9 @@ Curves
 
 .. figure:: startup_envelope.png
 
-   XI envelope from rest: the whole macro on transistors (make startup) and the model, shifted in
-   time to start at the transistor run's seed.
+   XI envelope from a 2.5 mV seed at tt and slow_hot: the whole macro on transistors (make
+   startup on commit 7f3372f) and the model (CI run of the same commit), shifted in time to start
+   at the transistor run's first window. Figures and differences in doc/startup.rst.
 
 .. figure:: amplitude_corners.png
 

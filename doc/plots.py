@@ -85,8 +85,8 @@ def startup_curves(spec, runs, out):
         shift = np.interp(seed, model["amplitude_v"], model["time_s"])
         axis.semilogy(1e3 * (model["time_s"] - shift), 1e3 * model["amplitude_v"], color=colour, linestyle="--",
                       label=f"model, {corner}")
-    axis.set_xlim(0, 1.4)
-    axis.set_ylim(5e-3, 1e3)
+    axis.set_xlim(0, 0.75)
+    axis.set_ylim(1, 1e3)
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("XI peak (mV)")
     axis.legend(fontsize=7)

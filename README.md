@@ -208,7 +208,7 @@ own time constant, and clk_good stays high for milliseconds.
 | selftest run (inside the regulation bench) | the transistor loop from the same state, 560 cycles at 50 points a cycle, with the self-test RTL on CLK through d_cosim and ref_clk at 8 MHz (band scaled to 207 to 209 counts) | selftest_clk_good |
 | regulation_15 (the same script) | a 15 Ω crystal, presets of its own | as regulation |
 | benches/powerup.sp | 10 µs supply ramp, motional arm damped to 2 kΩ | settle_us |
-| benches/startup.sp (make startup, outside CI) | the whole macro from a 2.5 mV seed at 60 points a cycle for 0.75 ms, tt and slow_hot | t_target_us, peak_mv, settled_mv, overshoot_pct, growth_tau_us |
+| benches/startup.sp (make startup, outside CI) | the whole macro from a 2.5 mV seed at 60 points a cycle for 0.75 ms, tt and slow_hot; results against the model in doc/startup.rst | t_target_us, peak_mv, settled_mv, overshoot_pct, growth_tau_us |
 | logic/selftest.py | tb_selftest (17 cases on behavioural clocks), tb_model_clock (the model's clock from rest, good and weak die) and the reset test, in Icarus | failures, unknown_outputs |
 | flow/flow.py | the stock OpenROAD flow on sky130hd with slow and fast corners, then OpenSTA on the routed netlist and SPEF at slow and fast Liberty with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 | benches/noise.sp | .noise at the start-up operating point, an estimate, XI and the buffer's input-referred noise | pn_floor_dbc, xi_floor_dbc, buffer_floor_dbc |
