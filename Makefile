@@ -29,13 +29,13 @@ build/gds/%.gds: layout/%.py layout/devices.py
 plots:
 	$(PYTHON) doc/plots.py --spec build/signoff/xo26/spec --runs build/run --out doc
 
-# the whole macro at one corner
-run:
+# the whole macro at one corner, on the extracted blocks
+run: layout
 	signoff sim $(CONFIG) clock --corner $(CORNER) --out build/run/clock
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --out build/run/regulation
 
 # start from rest at tt and slow_hot, outside CI (about an hour of one core each)
-startup:
+startup: layout
 	signoff sim $(CONFIG) startup_tran --corner tt --out build/run/startup_tt & \
 	signoff sim $(CONFIG) startup_tran --corner slow_hot --out build/run/startup_slow_hot & \
 	wait
