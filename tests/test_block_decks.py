@@ -1,0 +1,69 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+import blockdeck
+
+OMEGA = 2 * math.pi * 26e6
+
+
+def core_impedance():
+    """xi-to-xo impedance of the core stand-in with c0 and the board, by nodal analysis."""
+    admittance = {"xi_xo": 1 / (-500 + 1 / (1j * OMEGA * 1e-6)) + 1j * OMEGA * 3e-12,
+                  "xo_gnd": 1 / 2e3 + 1j * OMEGA * 2e-12, "xi_gnd": 1j * OMEGA * 2e-12,
+                  "xo_ils": 1 / 40e3, "ils_xi": 1 / 1e6}
+    y = np.zeros((3, 3), complex)
+    xi, xo, ils = range(3)
+    for (a, b), value in {(xi, xo): admittance["xi_xo"], (xo, ils): admittance["xo_ils"],
+                          (ils, xi): admittance["ils_xi"]}.items():
+        y[a, a] += value
+        y[b, b] += value
+        y[a, b] -= value
+        y[b, a] -= value
+    y[xo, xo] += admittance["xo_gnd"]
+    y[xi, xi] += admittance["xi_gnd"]
+    v = np.linalg.solve(y, np.array([1, -1, 0], complex))
+    return v[xi] - v[xo]
+
+
+def test_core_rn_reads_the_standin(tmp_path):
+    code, output, figures = blockdeck.run("core_rn.sp", {"xo_core.spice": "standin_core.spice"}, tmp_path)
+    assert code == 0, output
+    z = core_impedance()
+    assert figures["rn_ohm"] == pytest.approx(-z.real, rel=1e-3)
+    assert figures["rn_ohm"] > 300
+    assert figures["ctot_pf"] == pytest.approx(-1e12 / (OMEGA * z.imag), rel=1e-3)
+    assert figures["xo_dc_v"] == pytest.approx(0.58, abs=1e-3)
+    assert figures["ils_dc_v"] == pytest.approx(0.18, abs=1e-3)
+    assert figures["xi_dc_v"] == pytest.approx(0.18, abs=1e-3)
+
+
+def test_core_rn_without_its_block_fails(tmp_path):
+    code, output, figures = blockdeck.run("core_rn.sp", {"xo_core.spice": "standin_detector.spice"}, tmp_path)
+    assert "rn_ohm" not in figures
+
+
+def test_mirror_ib_reads_each_pin_with_its_sign(tmp_path):
+    code, output, figures = blockdeck.run("mirror_ib.sp", {"xo_mirror.spice": "standin_mirror.spice"},
+                                          tmp_path, tm=0)
+    assert code == 0, output
+    expected = {"ib_ua": 300, "ib_test_ua": 100, "ils_ua": 10, "idb_ua": 5, "iota_ua": 20, "ibuf_ua": 10,
+                "vpc_v": 0.9, "pd2_v": 0.6}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_detector_set_finds_the_balance(tmp_path):
+    code, output, figures = blockdeck.run("detector_set.sp", {"xo_detector.spice": "standin_detector.spice"},
+                                          tmp_path)
+    assert code == 0, output
+    assert figures["a_set_mv"] == pytest.approx(450, abs=2)
+
+
+def test_detector_set_without_a_crossing_prints_no_set_point(tmp_path):
+    code, output, figures = blockdeck.run("detector_set.sp",
+                                          {"xo_detector.spice": "standin_detector_low.spice"}, tmp_path)
+    assert "a_set_mv" not in figures
+    assert "error: vdet never crosses vref" in output
