@@ -67,3 +67,38 @@ def test_detector_set_without_a_crossing_prints_no_set_point(tmp_path):
                                           {"xo_detector.spice": "standin_detector_low.spice"}, tmp_path)
     assert "a_set_mv" not in figures
     assert "error: vdet never crosses vref" in output
+
+
+def loop_margin(gain, first_pole_hz, second_pole_hz):
+    """Crossover and phase margin of gain/((1 + jf/p1)(1 + jf/p2))."""
+    frequency = np.logspace(3, 10, 200001)
+    loop = gain / ((1 + 1j * frequency / first_pole_hz) * (1 + 1j * frequency / second_pole_hz))
+    crossing = np.argmax(np.abs(loop) < 1)
+    return frequency[crossing], 180 + np.degrees(np.angle(loop[crossing]))
+
+
+def test_detector_deck_reads_transfer_load_and_both_loops(tmp_path):
+    code, output, figures = blockdeck.run("detector.sp", {"xo_detector.spice": "standin_detector_loops.spice"},
+                                          tmp_path, models=True)
+    assert code == 0, output
+    assert figures["cin_ff"] == pytest.approx(1000, rel=1e-3)
+    assert figures["a_set_mv"] == pytest.approx(450, abs=2)
+    assert figures["gain_det"] == pytest.approx(1, rel=0.01)
+    assert figures["vref_v"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["vref_shift_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["drift_mv"] < 0.1
+    assert figures["ripple_mv"] == pytest.approx(1570.8 * 0.58, rel=0.05)
+    assert figures["gate_crest_v"] == pytest.approx(0.4 + 0.58 + 0.5, abs=0.02)
+
+    bias_hz, bias_pm = loop_margin(100, 1e6, 10e6)
+    assert figures["bias_gain_db"] == pytest.approx(40, abs=0.01)
+    assert figures["bias_crossover_hz"] == pytest.approx(bias_hz, rel=0.02)
+    assert figures["bias_pm_deg"] == pytest.approx(bias_pm, abs=1)
+    diode_hz, diode_pm = loop_margin(10, 1e5, 100e6)
+    assert figures["diode_gain_db"] == pytest.approx(20, abs=0.01)
+    assert figures["diode_crossover_hz"] == pytest.approx(diode_hz, rel=0.02)
+    assert figures["diode_pm_deg"] == pytest.approx(diode_pm, abs=1)
+
+    # the saturation margins depend on the kit's devices, so only their presence is checked here
+    for device in ("xmp1", "xmpa", "xmpb", "xmpn", "xm1", "xm2", "xmsd", "xmsr"):
+        assert f"sat_{device}_mv" in figures
