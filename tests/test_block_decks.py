@@ -102,3 +102,30 @@ def test_detector_deck_reads_transfer_load_and_both_loops(tmp_path):
     # the saturation margins depend on the kit's devices, so only their presence is checked here
     for device in ("xmp1", "xmpa", "xmpb", "xmpn", "xm1", "xm2", "xmsd", "xmsr"):
         assert f"sat_{device}_mv" in figures
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_ota_deck_reads_the_worse_common_mode_either_way(tmp_path, order):
+    code, output, figures = blockdeck.run("ota.sp", {"xo_ota.spice": f"standin_ota_{order}.spice"}, tmp_path,
+                                          models=True)
+    assert code == 0, output
+    r_out = 500e6
+
+    # the worse level has 3 mV of offset and 12 uS, the other 1 mV and 10 uS, in either order
+    worse_gm = 12e-6
+    assert figures["offset_mv"] == pytest.approx(1e3 * (3e-3 + 0.08 / r_out / worse_gm), abs=0.005)
+    assert figures["offset_bottom_mv"] == pytest.approx(1e3 * (3e-3 - 0.3 / r_out / worse_gm), abs=0.02)
+    assert figures["offset_top_mv"] == pytest.approx(1e3 * (3e-3 + 0.2 / r_out / worse_gm), abs=0.02)
+    assert figures["offset_range_mv"] == pytest.approx(1e3 * (3e-3 + 0.09 / r_out / worse_gm), abs=0.02)
+    assert figures["gm_us"] == pytest.approx(10, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(10e-6 * r_out), abs=0.05)
+    assert figures["vctrl_max_v"] == pytest.approx(1.3, abs=0.01)
+    assert figures["vctrl_min_v"] == pytest.approx(0.3, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(20, rel=0.01)
+    assert "tail_margin_mv" in figures
+
+    # vctrl impedance: r_out, c_int and r_z of the stand-in, with the 10 fF gate load beside c_int
+    assert figures["rout_mohm"] == pytest.approx(500, rel=0.005)
+    assert figures["cint_pf"] == pytest.approx(20.01, rel=0.002)
+    assert figures["rz_mohm"] == pytest.approx(2.35, rel=0.002)
+    assert figures["tz_us"] == pytest.approx(47.0, rel=0.005)
