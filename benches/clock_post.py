@@ -9,6 +9,7 @@ PEAK_CYCLES = 10       # last cycles averaged for xi_peak_mv
 
 
 def main():
+    """Print the figures; returns them as a dict."""
     path = xm.signoff_file("clock.txt")
     vdd = xm.env_float("SIGNOFF_VDD")
     r1 = xm.env_float("CLOCK_R1", xm.R1)
@@ -17,15 +18,19 @@ def main():
 
     times, amps = xm.envelope(t, d["v(xi)"])
     share = xm.envelope_rate(times, amps) / xm.dead_rate(r1)
+    figures = {"xi_rate_share": share, "xi_peak_mv": 1e3 * amps[-PEAK_CYCLES:].mean()}
     print(f"xi_rate_share = {share:.4f}")
-    print(f"xi_peak_mv = {1e3 * amps[-PEAK_CYCLES:].mean():.2f}")
+    print(f"xi_peak_mv = {figures['xi_peak_mv']:.2f}")
     if share <= SUSTAIN_SHARE:
         print(f"not sustained: XI envelope decays at {-100 * share:.1f} % of R1/(2*L1), "
               "no frequency or duty reported")
-        return
+        return figures
     f = xm.frequency(t, d["v(clk)"], vdd / 2)
-    print(f"f_err_ppm = {1e6 * (f / xm.load_freq() - 1):.3f}")
-    print(f"duty_pct = {xm.duty_cycle(t, d['v(clk)'], vdd / 2):.3f}")
+    figures["f_err_ppm"] = 1e6 * (f / xm.load_freq() - 1)
+    figures["duty_pct"] = xm.duty_cycle(t, d["v(clk)"], vdd / 2)
+    print(f"f_err_ppm = {figures['f_err_ppm']:.3f}")
+    print(f"duty_pct = {figures['duty_pct']:.3f}")
+    return figures
 
 
 if __name__ == "__main__":

@@ -20,7 +20,6 @@ import model  # noqa: E402
 
 POINTS_PER_CYCLE = 100
 SETTLE_CYCLES = 600
-SETTLE_UNKNOWN = 4000
 WINDOW_CYCLES = 300
 FLAT_SHARE = 0.05
 BALANCE_MV = 1.0
@@ -30,29 +29,6 @@ SELFTEST_WINDOW = 64
 SELFTEST_CYCLES = 560
 SELFTEST_POINTS = 50
 
-# settled state of the extracted blocks by crystal and corner: VCTRL and hold node (V), peak
-# motional current (mA), XI, ILS and XO means (V), read late in runs of this circuit from near
-# these values (cycles 300 to 700, at fast_cold 1,500 to 2,000). A preset this close lets the loop settle in a few hundred
-# cycles, where from the defaults it rings for thousands.
-PRESETS = {
-    (60.0, "tt"): (0.7413, 1.2835, 0.2964, 0.2964, 0.7268),
-    (60.0, "slow_hot"): (0.7421, 1.3140, 0.3053, 0.3052, 0.7936),
-    (60.0, "slow_cold"): (0.7658, 1.3044, 0.3688, 0.3677, 0.8281),
-    (60.0, "fast_cold"): (0.7325, 1.2804, 0.2909, 0.2910, 0.6608),
-    (15.0, "tt"): (0.8453, 1.2785, 0.2265, 0.2276, 0.6540),
-    (15.0, "slow_hot"): (0.8799, 1.3107, 0.2290, 0.2227, 0.7039),
-    (15.0, "slow_cold"): (0.8684, 1.2987, 0.3060, 0.3040, 0.7618),
-    (15.0, "fast_cold"): (0.8086, 1.2736, 0.2309, 0.2316, 0.5988),
-}
-
-# process and temperature of the table's corners; another corner starts from the state of the
-# nearest one of its process, or else from the defaults below, and settles for SETTLE_UNKNOWN
-TABLE_CORNERS = {"tt": ("tt", 27.0), "slow_hot": ("ss", 85.0), "slow_cold": ("ss", -40.0), "fast_cold": ("ff", -40.0)}
-HOLD_PRESET = {60.0: 0.76, 15.0: 0.86}
-AMPLITUDE_PRESET = 0.40
-MOTIONAL_PER_VOLT = 2.87e-3
-
-DRAWN_CELLS = ("xo_core", "xo_mirror", "xo_detector")
 HOLD_NODE = "v(xdut.xota.hold)"
 DETECTOR_HOLD = "v(xdut.xdetector.sd)"
 COLUMNS = ["time", "v(xi)", "v(xo)", "v(xdut.ils)", "v(xdut.vdet)", "v(xdut.vref)",
@@ -85,42 +61,11 @@ def ngspice(folder, name):
     finish(start(folder, name), folder, name)
 
 
-def nearest(corner, process, temp):
-    """The table corner whose state a run starts from, or None."""
-    if corner in TABLE_CORNERS:
-        return corner
-    same = [(abs(known_temp - temp), name) for name, (known_process, known_temp) in TABLE_CORNERS.items()
-            if known_process == process and temp is not None]
-    return min(same)[1] if same else None
-
-
-def extracted(netlist):
-    """Whether every drawn block of the netlist that signoff hands over is its extraction."""
-    text = Path(netlist).read_text()
-    return all(f"* {cell}, extracted by" in text for cell in DRAWN_CELLS)
-
-
-def preset(r1, corner, process="", temp=None, hold=None, settle=None, table_netlist=True):
-    """Initial state and settling cycles of a run; arguments override the table.
-
-    The table holds settled states of the extracted blocks, so a schematic run starts from them
-    but settles as long as a corner outside the table.
-    """
-    known = nearest(corner, process, temp)
-    if (r1, known) in PRESETS:
-        table_hold, motional_ma, xi, ils, xo = PRESETS[(r1, known)]
-        exact = known == corner and table_netlist
-        state = {"hold": table_hold, "motional": motional_ma * 1e-3,
-                 "means": {"v(xi)": xi, "v(xdut.ils)": ils, "v(xo)": xo},
-                 "settle": SETTLE_CYCLES if exact else SETTLE_UNKNOWN, "source": known, "exact": exact}
-    else:
-        state = {"hold": HOLD_PRESET.get(r1, HOLD_PRESET[R1]), "motional": MOTIONAL_PER_VOLT * AMPLITUDE_PRESET,
-                 "means": {}, "settle": SETTLE_UNKNOWN, "source": None, "exact": False}
-    if hold is not None:
-        state["hold"] = hold
-    if settle is not None:
-        state["settle"] = settle
-    return state
+def preset(state, hold=None, settle=None):
+    """Initial state and settling cycles of a run from the model's settled state; arguments override it."""
+    return {"hold": state["vctrl_v"] if hold is None else hold, "motional": state["motional_a"],
+            "means": {"v(xi)": state["xi_mean_v"], "v(xdut.ils)": state["ils_mean_v"], "v(xo)": state["xo_mean_v"]},
+            "settle": SETTLE_CYCLES if settle is None else settle, "amplitude": state["amplitude_v"]}
 
 
 def circuit(header, netlist, vdd, r1, motional):
@@ -129,6 +74,8 @@ def circuit(header, netlist, vdd, r1, motional):
 .include "{netlist}"
 {top_level()}
 .include "{ROOT / 'benches/crystal.spice'}"
+
+.options num_threads=1
 
 vdd vdd 0 {vdd}
 iref iref 0 10u
@@ -299,10 +246,10 @@ def report(figures):
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--r1", type=float, default=R1, help="motional resistance of the crystal, ohm")
-    parser.add_argument("--hold", type=float, help="VCTRL and hold node preset, V (default: the table's)")
-    parser.add_argument("--settle", type=int, help="cycles before the judged window (default: by preset)")
+    parser.add_argument("--hold", type=float, help="VCTRL and hold node preset, V (default: the model's)")
+    parser.add_argument("--settle", type=int, help=f"cycles before the judged window (default: {SETTLE_CYCLES})")
     parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE, help="time steps a cycle")
-    parser.add_argument("--model", action="store_true", help="fit the model from block runs and run it")
+    parser.add_argument("--model", action="store_true", help="print the model's figures beside the transistors'")
     parser.add_argument("--selftest", action="store_true", help="co-simulate the self-test logic on CLK")
     options = parser.parse_args(argv)
     if (options.r1 <= 0 or (options.settle is not None and options.settle < 0)
@@ -318,25 +265,32 @@ def run_setting():
             os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", ""), temp)
 
 
-def settled_start(folder, header, netlist, vdd, r1, corner, temp, hold=None, settle=None):
+def model_start(folder, header, netlist, vdd, temp, corner, crystals):
+    """Parameters fitted at this corner and netlist, the model's figures and its loop runs by crystal."""
+    params = fit.fit(folder / "fit", header, netlist, vdd, temp, corner)
+    out, runs = model.run(params, folder / "model", crystals)
+    return params, out, runs
+
+
+def settled_start(folder, header, netlist, vdd, r1, params, runs, hold=None, settle=None):
     """The preset state and the initial conditions of a run, with the detector balanced from a rest run."""
-    state = preset(r1, corner, os.environ.get("SIGNOFF_PROCESS", ""), temp, hold, settle, extracted(netlist))
+    state = preset(model.settled_state(params, runs[r1]), hold, settle)
     (folder / "rest.sp").write_text(rest_deck(header, netlist, vdd, r1))
     ngspice(folder, "rest")
     initial = {"v(xdut.vctrl)": state["hold"], HOLD_NODE: state["hold"], **state["means"],
                **detector_preset((folder / "rest.log").read_text())}
-    source = f"the table ({state['source']})" if state["source"] else "the defaults"
-    if not extracted(netlist):
-        source += ", on a netlist other than the extracted one"
-    print(f"preset from {source}: hold node {state['hold']:.3f} V, motional current "
-          f"{1e3 * state['motional']:.3f} mA")
+    print(f"preset from the model: XI {1e3 * state['amplitude']:.1f} mV, hold node {state['hold']:.4f} V, "
+          f"motional current {1e3 * state['motional']:.4f} mA, XI, ILS and XO means "
+          + ", ".join(f"{value:.4f}" for value in state["means"].values()) + " V")
     return state, initial
 
 
 def main(argv=None):
     options = arguments(argv)
     folder, vdd, header, netlist, corner, temp = run_setting()
-    state, initial = settled_start(folder, header, netlist, vdd, options.r1, corner, temp, options.hold,
+    crystals = sorted(set(model.CRYSTALS) | {options.r1}) if options.model else [options.r1]
+    params, model_figures, runs = model_start(folder, header, netlist, vdd, temp, corner, crystals)
+    state, initial = settled_start(folder, header, netlist, vdd, options.r1, params, runs, options.hold,
                                    options.settle)
     print(f"{state['settle']} cycles to settle")
     path = folder / "regulation.txt"
@@ -348,17 +302,12 @@ def main(argv=None):
         (folder / "selftest.sp").write_text(cosim_deck(header, netlist, vdd, folder / "selftest.txt", options.r1,
                                                        state["motional"], initial))
 
-    # the co-simulation, the block runs and the model go beside the judged loop, which needs none of them
+    # the co-simulation runs beside the judged loop, which does not need it
     runs = {"regulation": start(folder, "regulation")}
     if options.selftest:
         runs["selftest"] = start(folder, "selftest")
-    try:
-        if options.model:
-            params = fit.fit(folder / "fit", header, netlist, vdd, temp, corner)
-            model_figures = model.run(params, folder / "model")
-    finally:
-        for name, run in runs.items():
-            finish(run, folder, name)
+    for name, run in runs.items():
+        finish(run, folder, name)
 
     figures = analyse(path, options.r1)
     report(figures)

@@ -15,15 +15,30 @@ FREQUENCY = 25.9605e6
 WORKERS = 3
 
 CORE_CURRENTS_UA = [15, 20, 35, 50, 75, 100, 150, 200, 250, 300, 350]
-COMPRESSION_CURRENT_UA = 200
-MOTIONAL_MA = [0.015, 0.15, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8]
+GRID_CURRENTS_UA = [25, 50, 100, 150, 220, 320]
+GRID_MOTIONAL_MA = [0.03, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8]
+GRID_AMPLITUDES_V = [0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.45, 0.5, 0.6]
+LOADED_CURRENT_UA = 150
+LOADED_MOTIONAL_MA = [0.03, 0.6, 1.2, 1.8]
 DETECTOR_AMPLITUDES_MV = [0, 100, 200, 300, 350, 400, 450, 500, 600, 700]
-BUFFER_AMPLITUDES_MV = [1, 2, 3, 5, 7, 10, 15, 20]
+BUFFER_LOWEST_MV = 0.5
+BUFFER_HIGHEST_MV = 200.0
+BUFFER_STEPS = 7
 XO_LEVEL_V = 0.8
 OTA_VCTRL_V = 0.75
 STEP_V = -0.02
-JUDGED_FROM_S = 18e-6
-SETTLING_RUN = 5
+AMPLITUDE_STEP_V = 0.02
+
+# in-phase runs: 20 kohm from XI to ILS settles XI's mean within about 1.2 us, then opens. The
+# means are read just before it opens, because opening it kicks ILS and XO by tens of mV for
+# microseconds, and the resistance and load over the whole cycles after it
+POINTS_PER_CYCLE = 40
+SETTLE_S = 1.8e-6
+LEVELS_FROM_S = 1.0e-6
+JUDGED_FROM_S = 2.0e-6
+RUN_S = 4.5e-6
+FAST_OHM = 20e3
+MEAN_RUN_S = 30e-6
 
 
 class FitError(Exception):
@@ -55,7 +70,15 @@ def rows(log, tag, count):
 
 
 def wrdata(path, columns):
-    data = np.loadtxt(path, skiprows=1)
+    """Rows of a wrdata file, with or without its line of vector names."""
+    with open(path) as handle:
+        first = handle.readline().split()
+    try:
+        [float(value) for value in first]
+        skip = 0
+    except ValueError:
+        skip = 1
+    data = np.loadtxt(path, skiprows=skip, ndmin=2)
     if data.ndim != 2 or data.shape[1] != columns or len(data) < 5:
         raise FitError(f"{path}: expected {columns} columns of data")
     return data
@@ -65,6 +88,7 @@ def head(header, netlist, title):
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
+.options num_threads=1
 """
 
 
@@ -105,26 +129,57 @@ end
 """
 
 
-# core: large-signal rn and xi mean against amplitude, motional arm as a sine current
-def compression_deck(header, netlist, vdd, motional_ma, name):
+# core: in-phase resistance, load and levels against current and amplitude, the motional arm as a
+# cosine current, so that XI starts at its mean. The current is zero at the operating point,
+# which a cosine source of ngspice would carry as a dc current.
+FAST_SWITCH = f"""vfast fast 0 pwl(0 1 {SETTLE_S:.4e} 1 {SETTLE_S + 10e-9:.4e} 0)
+sfast xi ils fast 0 fastswitch
+.model fastswitch sw vt=0.5 vh=0.1 ron={FAST_OHM:g} roff=1e12
+"""
+
+# detector and buffer on XI, each with its bias as the mirror gives it (the ibuf sink of
+# benches/buffer_drive.spice)
+XI_LOADS = """vdd vdd 0 {vdd}
+iidb idb 0 10u
+ridb idb 0 10meg
+xdetector xi vdet vref idb vdd 0 xo_detector
+cdet vdet 0 10f
+cref vref 0 10f
+iref 0 ng 10u
+xnm ng ng 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xnc ibuf ng 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xbuffer xi clk ibuf vdd 0 xo_buffer
+cclk clk 0 200f
+"""
+
+
+def inphase_deck(header, netlist, vdd, current_ua, motional_ma, name, loaded=False, stop=RUN_S, fast=True):
+    """One run a drive level, each written to NAME_K.txt."""
     period = 1 / FREQUENCY
-    return head(header, netlist, "model fit: xo_core compression") + f"""
-ib 0 xo dc {COMPRESSION_CURRENT_UA}u
-{CORE_LOAD}im xo xi dc 0 sin(0 {motional_ma}m {FREQUENCY})
+    step = period / POINTS_PER_CYCLE
+    loads = XI_LOADS.format(vdd=vdd) if loaded else ""
+    runs = "".join(f"""alterparam drive = {m:g}m
+reset
+save v(xi) v(xo) v(ils)
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {name}_{k}.txt v(xi) v(xo) v(ils)
+destroy all
+""" for k, m in enumerate(motional_ma))
+    return head(header, netlist, "model fit: xo_core in-phase runs") + f"""
+.param drive=0
+ib 0 xo dc {current_ua}u
+{CORE_LOAD}{loads}{FAST_SWITCH if fast else ""}bim xo xi i = time > 0 ? {{drive}} * cos({2 * math.pi * FREQUENCY:.10g} * time) : 0
 
 .control
-save v(xi) v(xo)
-tran {period / 40:.4e} 30u 0 {period / 40:.4e}
 set wr_singlescale
-wrdata {name}.txt v(xi) v(xo)
-.endc
+{runs}.endc
 .end
 """
 
 
 def mean_settling(path):
     """Time for XI's cycle mean to come within 1/e of its final drop after the drive starts."""
-    data = wrdata(path, 3)
+    data = wrdata(path, 4)
     period = 1 / FREQUENCY
     count = int(data[-1, 0] / period)
     edges = np.searchsorted(data[:, 0], period * np.arange(count + 1))
@@ -137,14 +192,51 @@ def mean_settling(path):
     return (outside[-1] + 1) * period
 
 
-def compression_figures(path, motional):
-    """XI amplitude, XI mean and the in-phase resistance against the sine current."""
-    data = wrdata(path, 3)
-    data = data[data[:, 0] >= JUDGED_FROM_S]
-    time, xi, xo = data[:, 0], data[:, 1], data[:, 2]
-    span = time[-1] - time[0]
-    in_phase = 2 * np.trapezoid((xi - xo) * np.sin(2 * math.pi * FREQUENCY * time), time) / span
-    return (xi.max() - xi.min()) / 2, np.trapezoid(xi, time) / span, -in_phase / motional
+def whole_cycles(data, start, stop=None):
+    """Columns of data resampled on whole cycles from start, and the span."""
+    period = 1 / FREQUENCY
+    stop = data[-1, 0] if stop is None else stop
+    cycles = int((stop - start) / period)
+    if cycles < 20:
+        raise FitError(f"{cycles} whole cycles from {start} s, at least 20 needed")
+    end = start + cycles * period
+    grid = np.linspace(start, end, cycles * POINTS_PER_CYCLE + 1)
+    return grid, [np.interp(grid, data[:, 0], data[:, k]) for k in range(1, data.shape[1])], end - start
+
+
+def inphase_figures(path, motional, levels_from=LEVELS_FROM_S, levels_to=SETTLE_S, judged_from=JUDGED_FROM_S):
+    """XI amplitude, the means of XI, XO and ILS, the in-phase resistance and the series load.
+
+    The drive is motional*cos(wt) into XI, so the quadrature voltage of a capacitance C is
+    -motional/(wC) against the same cosine's phase shifted by 90 degrees.
+    """
+    data = wrdata(path, 4)
+    try:
+        grid, (xi, xo, ils), span = whole_cycles(data, levels_from, levels_to)
+        levels = {"xi_mean": np.trapezoid(xi, grid) / span, "xo_mean": np.trapezoid(xo, grid) / span,
+                  "ils_mean": np.trapezoid(ils, grid) / span}
+        grid, (xi, xo, _), span = whole_cycles(data, judged_from)
+    except FitError as error:
+        raise FitError(f"{path}: {error}") from None
+    phase = 2 * math.pi * FREQUENCY * grid + math.pi / 2
+    difference = xi - xo
+    in_phase = 2 * np.trapezoid(difference * np.sin(phase), grid) / span
+    quadrature = 2 * np.trapezoid(difference * np.cos(phase), grid) / span
+    if quadrature >= 0:
+        raise FitError(f"{path}: the load is not capacitive")
+    return {"amplitude": (xi.max() - xi.min()) / 2, **levels,
+            "resistance": -in_phase / motional, "load": -motional / (2 * math.pi * FREQUENCY * quadrature)}
+
+
+def resample(points, amplitudes):
+    """A run series of one current on the common amplitude axis, the drive among the columns."""
+    measured = np.array([p["amplitude"] for p in points])
+    if np.any(np.diff(measured) <= 0):
+        raise FitError("the in-phase runs' amplitudes do not rise with the drive")
+    out = {}
+    for key in ("resistance", "load", "xi_mean", "xo_mean", "ils_mean", "drive"):
+        out[key] = np.interp(amplitudes, measured, [p[key] for p in points])
+    return out
 
 
 # mirror: core current against vctrl, normal and test mode
@@ -228,6 +320,49 @@ wrdata detector_step.txt diff
 .endc
 .end
 """
+
+
+def detector_swing_deck(header, netlist, vdd, amplitude_v, step_v):
+    factor = math.sqrt(1 + (2 * math.pi * FREQUENCY * 440 * 14e-12) ** 2)
+    return head(header, netlist, "model fit: xo_detector step of the xi amplitude") + DETECTOR_SOURCE.format(vdd=vdd) + f"""
+vamp amp 0 pwl(0 {amplitude_v * factor:.5g} 2u {amplitude_v * factor:.5g} 2.01u {(amplitude_v + step_v) * factor:.5g})
+bsig sig 0 v = 0.4 + v(amp) * sin(2 * pi * {FREQUENCY} * time)
+
+.control
+save v(vdet) v(vref)
+tran 192.3p 4u 1u
+linearize
+let diff = v(vdet) - v(vref)
+set wr_singlescale
+wrdata detector_{'up' if step_v > 0 else 'down'}.txt diff
+.endc
+.end
+"""
+
+
+def smoothed(path):
+    """The difference averaged over one period, its time and the settled level before the step."""
+    data = wrdata(path, 2)
+    time, diff = data[:, 0], data[:, 1]
+    period = 1 / FREQUENCY
+    points = max(1, int(round(period / (time[1] - time[0]))))
+    return time, np.convolve(diff, np.ones(points) / points, mode="same"), period
+
+
+def follower_response(path, step_time=2.01e-6):
+    """Change of the difference after a step of the amplitude, and the time to 63 % of it."""
+    time, smooth, period = smoothed(path)
+    before = smooth[(time > step_time - 20 * period) & (time < step_time - period)].mean()
+    after = smooth[(time > time[-1] - 20 * period) & (time < time[-1] - period)].mean()
+    change = after - before
+    if abs(change) < 1e-4:
+        raise FitError(f"{path}: the detector does not follow the amplitude step")
+    moving = (time > step_time) & (time < time[-1] - period)
+    share = (smooth[moving] - before) / change
+    reached = np.nonzero(share >= 1 - 1 / math.e)[0]
+    if len(reached) == 0:
+        raise FitError(f"{path}: the detector does not reach 63 % of its step")
+    return change, max(float(time[moving][reached[0]] - step_time), period / 4)
 
 
 def step_response(path, step_v, step_time=2.01e-6):
@@ -334,7 +469,7 @@ def loop_values(path):
 # buffer: smallest amplitude it squares into full swing every cycle
 def buffer_deck(header, netlist, vdd, amplitude_mv, name):
     return head(header, netlist, "model fit: xo_buffer smallest amplitude") + f"""
-.param amp={amplitude_mv}m
+.param amp={amplitude_mv:.5g}m
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref 0 ng 10u
@@ -364,6 +499,29 @@ def full_swing(path, vdd, cycles=30):
     return True
 
 
+def buffer_threshold(folder, header, netlist, vdd):
+    """Smallest squared amplitude by bisection on a log scale, in mV; its bracket's lower end.
+
+    The buffer must square the highest amplitude and leave the lowest, or the fit fails.
+    """
+    def squares(amplitude_mv, tag):
+        ngspice(folder, f"buffer_{tag}", buffer_deck(header, netlist, vdd, amplitude_mv, f"buffer_{tag}"))
+        return full_swing(folder / f"buffer_{tag}.txt", vdd)
+
+    low, high = BUFFER_LOWEST_MV, BUFFER_HIGHEST_MV
+    if not squares(high, "high"):
+        raise FitError(f"the buffer does not square {high:g} mV")
+    if squares(low, "low"):
+        return low, 0.0
+    for k in range(BUFFER_STEPS):
+        middle = math.sqrt(low * high)
+        if squares(middle, k):
+            high = middle
+        else:
+            low = middle
+    return high, low
+
+
 def monotonic(x, y):
     order = np.argsort(x)
     return [float(v) for v in np.asarray(x)[order]], [float(v) for v in np.asarray(y)[order]]
@@ -375,26 +533,45 @@ def detector_points(folder):
 
 
 def simulate(folder, header, netlist, vdd):
-    """Every block run, side by side; the detector's step and the OTA follow the detector's balance."""
-    jobs = {
-        "core": core_deck(header, netlist, vdd),
-        "mirror": mirror_deck(header, netlist, vdd),
-    }
-    for k, motional in enumerate(MOTIONAL_MA):
-        jobs[f"compression_{k}"] = compression_deck(header, netlist, vdd, motional, f"compression_{k}")
-    for k, amplitude in enumerate(DETECTOR_AMPLITUDES_MV):
-        jobs[f"detector_{k}"] = detector_deck(header, netlist, vdd, amplitude, f"detector_{k}")
-    for k, amplitude in enumerate(BUFFER_AMPLITUDES_MV):
-        jobs[f"buffer_{k}"] = buffer_deck(header, netlist, vdd, amplitude, f"buffer_{k}")
-    with ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(lambda item: ngspice(folder, *item), jobs.items()))
+    """Every block run, three at a time; the detector's steps and the OTA follow the detector's balance.
+
+    Returns the buffer's bracket from buffer_threshold.
+    """
+    def run(name, text):
+        return lambda: ngspice(folder, name, text)
+
+    first = {f"detector_{k}": run(f"detector_{k}", detector_deck(header, netlist, vdd, amplitude, f"detector_{k}"))
+             for k, amplitude in enumerate(DETECTOR_AMPLITUDES_MV)}
+    first["buffer"] = lambda: buffer_threshold(folder, header, netlist, vdd)
+    first["core"] = run("core", core_deck(header, netlist, vdd))
+    first["mirror"] = run("mirror", mirror_deck(header, netlist, vdd))
+    for k, current in enumerate(GRID_CURRENTS_UA):
+        first[f"grid_{k}"] = run(f"grid_{k}", inphase_deck(header, netlist, vdd, current, GRID_MOTIONAL_MA, f"grid_{k}"))
+    bracket = parallel(first)["buffer"]
 
     detector = detector_points(folder)
     balance = float(np.interp(0.0, detector[:, 1], detector[:, 0]))
-    later = {"detector_step": detector_step_deck(header, netlist, vdd, balance, STEP_V),
-             "ota": ota_deck(header, netlist, vdd, float(detector[:, 2].mean()))}
+    second = {
+        "mean": run("mean", inphase_deck(header, netlist, vdd, GRID_CURRENTS_UA[-2], [1.2], "mean",
+                                         stop=MEAN_RUN_S, fast=False)),
+        "detector_step": run("detector_step", detector_step_deck(header, netlist, vdd, balance, STEP_V)),
+        "detector_up": run("detector_up", detector_swing_deck(header, netlist, vdd, balance - AMPLITUDE_STEP_V,
+                                                              2 * AMPLITUDE_STEP_V)),
+        "detector_down": run("detector_down", detector_swing_deck(header, netlist, vdd, balance + AMPLITUDE_STEP_V,
+                                                                  -2 * AMPLITUDE_STEP_V)),
+        "ota": run("ota", ota_deck(header, netlist, vdd, float(detector[:, 2].mean()))),
+    }
+    for k, motional in enumerate(LOADED_MOTIONAL_MA):
+        second[f"loaded_{k}"] = run(f"loaded_{k}", inphase_deck(header, netlist, vdd, LOADED_CURRENT_UA, [motional],
+                                                                f"loaded_{k}", loaded=True))
+    parallel(second)
+    return bracket
+
+
+def parallel(jobs):
     with ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(lambda item: ngspice(folder, *item), later.items()))
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def crossing_after(x, y, start, level, rising):
@@ -403,28 +580,79 @@ def crossing_after(x, y, start, level, rising):
     return float(x[beyond[0]]) if len(beyond) else None
 
 
-def parameters(folder, vdd, temp, corner):
+def inphase_row(folder, name, motional_ma):
+    row = []
+    for k, motional in enumerate(motional_ma):
+        point = inphase_figures(folder / f"{name}_{k}.txt", motional * 1e-3)
+        point["drive"] = motional * 1e-3
+        row.append(point)
+    return row
+
+
+def loaded_correction(folder, core_row):
+    """Shift of resistance and load, and drive ratio, that the detector and buffer add at each amplitude.
+
+    Both load XI alone, so in series terms their shift does not depend on the core current, and one
+    current's runs serve the whole grid.
+    """
+    points = [inphase_row(folder, f"loaded_{k}", [motional])[0] for k, motional in enumerate(LOADED_MOTIONAL_MA)]
+    amplitudes = np.array([p["amplitude"] for p in points])
+    if np.any(np.diff(amplitudes) <= 0):
+        raise FitError("the loaded runs' amplitudes do not rise with the drive")
+    core_amplitudes = np.array([p["amplitude"] for p in core_row])
+
+    def core(key):
+        return np.interp(amplitudes, core_amplitudes, [p[key] for p in core_row])
+
+    shift = {"resistance": np.array([p["resistance"] for p in points]) - core("resistance"),
+             "load": np.array([p["load"] for p in points]) - core("load"),
+             "drive": np.array([p["drive"] for p in points]) / core("drive")}
+    return amplitudes, shift
+
+
+def grid_parameters(folder):
+    """Tables on GRID_CURRENTS_UA by GRID_AMPLITUDES_V, the detector's and buffer's shift added."""
+    amplitudes = np.array(GRID_AMPLITUDES_V)
+    rows_by_current = [inphase_row(folder, f"grid_{k}", GRID_MOTIONAL_MA) for k in range(len(GRID_CURRENTS_UA))]
+    shift_axis, shift = loaded_correction(folder, rows_by_current[GRID_CURRENTS_UA.index(LOADED_CURRENT_UA)])
+    table = {key: [] for key in ("resistance", "load", "xi_mean", "xo_mean", "ils_mean", "drive")}
+    for row in rows_by_current:
+        on_axis = resample(row, amplitudes)
+        on_axis["resistance"] = on_axis["resistance"] + np.interp(amplitudes, shift_axis, shift["resistance"])
+        on_axis["load"] = on_axis["load"] + np.interp(amplitudes, shift_axis, shift["load"])
+        on_axis["drive"] = on_axis["drive"] * np.interp(amplitudes, shift_axis, shift["drive"])
+        for key in table:
+            table[key].append([float(v) for v in on_axis[key]])
+    return table, shift_axis, shift
+
+
+def parameters(folder, vdd, temp, corner, bracket):
     folder = Path(folder)
 
-    # core
+    # core: dc levels and the small-signal load of the thermal start
     log = (folder / "core.log").read_text()
     core = rows(log, "core", len(CORE_CURRENTS_UA))
     levels = rows(log, "level", len(CORE_CURRENTS_UA))
     currents = core[:, 0] * 1e-6
     slope = np.polyfit(np.log(currents[3:]), levels[3:, 1], 1)[0]
-    cl = float(np.interp(COMPRESSION_CURRENT_UA, core[:, 0], core[:, 2])) - CRYSTAL["c0_f"]
+    cl_start = float(np.interp(300, core[:, 0], core[:, 2])) - CRYSTAL["c0_f"]
     # the mean follows a current step within tens of ns through C0 and the pins, but its
     # rectified drop after a step of amplitude settles through R_B, which is the slow state
-    tau_mean = mean_settling(folder / f"compression_{SETTLING_RUN}.txt")
+    tau_mean = mean_settling(folder / "mean_0.txt")
 
-    # compression
-    points = [compression_figures(folder / f"compression_{k}.txt", m * 1e-3) for k, m in enumerate(MOTIONAL_MA)]
-    amplitudes = np.array([p[0] for p in points])
-    means = np.array([p[1] for p in points])
-    resistances = np.array([p[2] for p in points])
-    if np.any(np.diff(amplitudes) <= 0):
-        raise FitError("the compression runs' amplitudes do not rise with the drive")
-    amplitude_axis = np.concatenate(([0.0], amplitudes))
+    # in-phase runs
+    table, shift_axis, shift = grid_parameters(folder)
+    amplitudes = [0.0] + GRID_AMPLITUDES_V
+    grid_currents = [0.0] + [i * 1e-6 for i in GRID_CURRENTS_UA]
+
+    def padded(key, zero_row):
+        values = [[row[0]] + row for row in table[key]]
+        return [zero_row(values[0])] + values
+
+    rn_grid = padded("resistance", lambda first: [0.0] * len(first))
+    load_grid = padded("load", list)
+    middle = table["xi_mean"][GRID_CURRENTS_UA.index(LOADED_CURRENT_UA)]
+    drop = [0.0] + [float(middle[0] - v) for v in middle]
 
     # mirror
     normal = wrdata(folder / "mirror_normal.txt", 2)
@@ -434,11 +662,17 @@ def parameters(folder, vdd, temp, corner):
     detector = detector_points(folder)
     balance = float(np.interp(0.0, detector[:, 1], detector[:, 0]))
     step_gain, step_tau, _ = step_response(folder / "detector_step.txt", STEP_V)
+    rise, attack = follower_response(folder / "detector_up.txt")
+    fall, droop_time = follower_response(folder / "detector_down.txt")
+    if rise <= 0 or fall >= 0:
+        raise FitError("the detector's difference does not follow the amplitude's steps in their direction")
+    droop = -fall * (1 - 1 / math.e) / droop_time
 
     # ota and loop
     transfer = wrdata(folder / "ota_transfer.txt", 2)
-    middle = int(np.argmin(np.abs(transfer[:, 0])))
-    gm = (transfer[middle + 2, 1] - transfer[middle - 2, 1]) / (transfer[middle + 2, 0] - transfer[middle - 2, 0])
+    middle_point = int(np.argmin(np.abs(transfer[:, 0])))
+    gm = ((transfer[middle_point + 2, 1] - transfer[middle_point - 2, 1])
+          / (transfer[middle_point + 2, 0] - transfer[middle_point - 2, 0]))
     current_max = float(np.abs(transfer[[0, -1], 1]).min())
     # the run whose input makes the OTA source current bounds the range above, the other below
     ranges = [wrdata(folder / "ota_range_high.txt", 2), wrdata(folder / "ota_range_low.txt", 2)]
@@ -451,43 +685,44 @@ def parameters(folder, vdd, temp, corner):
     below = low[::-1]
     vctrl_min = crossing_after(-below[:, 0], below[:, 1], -OTA_VCTRL_V, at_level[sinking] / 2, False)
     c_int, r_z, c_node, r_out = loop_values(folder / "ota_loop.txt")
-
-    # buffer
-    squared = [full_swing(folder / f"buffer_{k}.txt", vdd) for k in range(len(BUFFER_AMPLITUDES_MV))]
-    if not any(squared):
-        raise FitError("the buffer squares none of the amplitudes")
-    smallest = BUFFER_AMPLITUDES_MV[squared.index(True)]
+    loop_dc = rows((folder / "ota.log").read_text(), "loop_dc", 1)[0, 0]
 
     vctrl_axis, normal_current = monotonic(normal[:, 0], normal[:, 1])
     _, test_current = monotonic(test[:, 0], test[:, 1])
+    smallest, below_smallest = bracket
     return {
         "corner": corner, "temp_c": temp, "vdd_v": vdd,
         "crystal": dict(CRYSTAL),
-        # rn falls to 0 with the current, below the lowest bench current
-        "core": {"current_a": [0.0] + [float(v) for v in currents], "rn_ohm": [0.0] + [float(v) for v in core[:, 1]],
-                 "cl_f": cl, "c_xi_f": 2 * (cl - 1e-12)},
-        "compression": {"amplitude_v": [float(v) for v in amplitude_axis],
-                        "factor": [1.0] + [float(v) for v in resistances / resistances[0]]},
-        "xi_mean": {"slope_v": float(slope), "tau_s": float(tau_mean),
-                    "amplitude_v": [float(v) for v in amplitude_axis],
-                    "drop_v": [0.0] + [float(v) for v in means[0] - means]},
+        "core": {"current_a": [float(v) for v in currents], "rn_ac_ohm": [float(v) for v in core[:, 1]],
+                 "c_xi_f": 2 * (cl_start - 1e-12)},
+        # in-phase resistance and series load of everything on XI and XO but the crystal's arm, C0
+        # included, on current by XI amplitude
+        "grid": {"current_a": grid_currents, "amplitude_v": amplitudes, "rn_ohm": rn_grid, "load_f": load_grid},
+        "xi_mean": {"slope_v": float(slope), "tau_s": float(tau_mean), "amplitude_v": amplitudes, "drop_v": drop},
         "mirror": {"vctrl_v": vctrl_axis, "current_a": normal_current, "current_test_a": test_current},
         "detector": {"amplitude_v": [float(v) for v in detector[:, 0]], "output_v": [float(v) for v in detector[:, 1]],
-                     "step_gain": float(step_gain), "step_tau_s": float(step_tau)},
-        "ota": {"gm_s": float(gm), "current_max_a": current_max, "r_out_ohm": float(r_out),
+                     "step_gain": float(step_gain), "step_tau_s": float(step_tau),
+                     "attack_s": float(attack), "droop_v_per_s": float(droop)},
+        "ota": {"gm_s": float(gm), "current_max_a": current_max, "r_out_ohm": float(r_out), "loop_dc_v": float(loop_dc),
                 "vctrl_min_v": 0.0 if vctrl_min is None else -vctrl_min,
                 "vctrl_max_v": vdd if vctrl_max is None else vctrl_max},
         "loop": {"r_z_ohm": float(r_z), "c_int_f": float(c_int), "c_vctrl_f": float(c_node)},
-        "buffer": {"amplitude_min_v": smallest * 1e-3},
-        "fit": {"detector_balance_v": balance, "compression_current_a": COMPRESSION_CURRENT_UA * 1e-6,
-                "compression_resistance_ohm": [float(v) for v in resistances]},
+        "buffer": {"amplitude_min_v": smallest * 1e-3, "amplitude_squared_below_v": below_smallest * 1e-3},
+        # levels of the same runs on GRID_CURRENTS_UA, for the transistor benches' initial state
+        "levels": {"current_a": grid_currents[1:], "amplitude_v": GRID_AMPLITUDES_V,
+                   "xi_mean_v": table["xi_mean"], "xo_mean_v": table["xo_mean"], "ils_mean_v": table["ils_mean"],
+                   "motional_a": table["drive"]},
+        "fit": {"detector_balance_v": balance, "loaded_current_a": LOADED_CURRENT_UA * 1e-6,
+                "loaded_amplitude_v": [float(v) for v in shift_axis],
+                "loaded_rn_shift_ohm": [float(v) for v in shift["resistance"]],
+                "loaded_load_shift_f": [float(v) for v in shift["load"]]},
     }
 
 
 def fit(folder, header, netlist, vdd, temp, corner):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    simulate(folder, header, netlist, vdd)
-    params = parameters(folder, vdd, temp, corner)
+    bracket = simulate(folder, header, netlist, vdd)
+    params = parameters(folder, vdd, temp, corner, bracket)
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     return params

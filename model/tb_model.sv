@@ -2,7 +2,7 @@
 
 module tb_model;
 
-    real r1_ohm, rn_scale, stop_ms, sample_us;
+    real r1_ohm, rn_scale, start_scale, stop_ms, sample_us, step_ms, r1_step_ohm;
     int tm_level;
     string trace_path, events_path;
     int trace, events;
@@ -17,6 +17,7 @@ module tb_model;
     xo26_model model (
         .r1_ohm(r1_ohm),
         .rn_scale(rn_scale),
+        .start_scale(start_scale),
         .tm(tm),
         .clk(clk),
         .amplitude(amplitude),
@@ -40,7 +41,8 @@ module tb_model;
     endfunction
 
     task automatic sample();
-        $fdisplay(trace, "%.9e,%.6e,%.6e,%.6e,%.6e,%b", seconds(), amplitude, xi_mean, vctrl, current, clk_good);
+        $fdisplay(trace, "%.9e,%.6e,%.6e,%.6e,%.6e,%.3f,%b", seconds(), amplitude, xi_mean, vctrl, current,
+                  model.frequency, clk_good);
     endtask
 
     // 1 MHz reference, its phase unrelated to the model's step and clock
@@ -62,6 +64,9 @@ module tb_model;
     initial begin
         if (!$value$plusargs("r1_ohm=%f", r1_ohm)) $fatal(1, "tb_model: no +r1_ohm");
         if (!$value$plusargs("rn_scale=%f", rn_scale)) $fatal(1, "tb_model: no +rn_scale");
+        if (!$value$plusargs("start_scale=%f", start_scale)) $fatal(1, "tb_model: no +start_scale");
+        if (!$value$plusargs("step_ms=%f", step_ms)) $fatal(1, "tb_model: no +step_ms");
+        if (!$value$plusargs("r1_step_ohm=%f", r1_step_ohm)) $fatal(1, "tb_model: no +r1_step_ohm");
         if (!$value$plusargs("tm=%d", tm_level)) $fatal(1, "tb_model: no +tm");
         if (!$value$plusargs("stop_ms=%f", stop_ms)) $fatal(1, "tb_model: no +stop_ms");
         if (!$value$plusargs("sample_us=%f", sample_us)) $fatal(1, "tb_model: no +sample_us");
@@ -71,7 +76,7 @@ module tb_model;
         trace = $fopen(trace_path, "w");
         events = $fopen(events_path, "w");
         if (trace == 0 || events == 0) $fatal(1, "tb_model: cannot write %s or %s", trace_path, events_path);
-        $fdisplay(trace, "time_s,amplitude_v,xi_mean_v,vctrl_v,current_a,clk_good");
+        $fdisplay(trace, "time_s,amplitude_v,xi_mean_v,vctrl_v,current_a,frequency_hz,clk_good");
 
         // the trace starts after the model's first step, which applies tm to the mirror
         fork
@@ -84,7 +89,13 @@ module tb_model;
             end
         join_none
 
-        #(stop_ms * 1e6);
+        // the crystal's resistance steps once, when step_ms lies inside the run
+        if (step_ms > 0 && step_ms < stop_ms) begin
+            #(step_ms * 1e6);
+            r1_ohm = r1_step_ohm;
+            #((stop_ms - step_ms) * 1e6);
+        end else
+            #(stop_ms * 1e6);
         sample();
         $fdisplay(events, "clock at %.9e Hz", model.frequency);
         $fdisplay(events, "end at %.9e s clk_good %b", seconds(), clk_good);

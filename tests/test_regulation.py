@@ -106,43 +106,29 @@ def test_arguments():
     assert (defaults.r1, defaults.hold, defaults.settle) == (regulation.R1, None, None)
 
 
-def test_preset_from_table():
-    for (r1, corner), (hold, motional_ma, xi, ils, xo) in regulation.PRESETS.items():
-        state = regulation.preset(r1, corner)
-        assert state["hold"] == hold and state["motional"] == pytest.approx(motional_ma * 1e-3)
-        assert state["means"] == {"v(xi)": xi, "v(xdut.ils)": ils, "v(xo)": xo}
-        assert state["settle"] == regulation.SETTLE_CYCLES
+STATE = {"amplitude_v": 0.4303, "vctrl_v": 0.7446, "current_a": 162e-6, "xi_mean_v": 0.2968,
+         "xo_mean_v": 0.7126, "ils_mean_v": 0.2929, "motional_a": 1.2888e-3}
 
 
-def test_preset_follows_crystal():
-    # the 15 ohm loop regulates at a higher hold node, at every corner of the table
-    for (r1, corner), (hold, *_) in regulation.PRESETS.items():
-        if r1 == 60.0:
-            assert regulation.preset(15.0, corner)["hold"] > hold + 0.05
-
-
-def test_preset_unknown_corner():
-    state = regulation.preset(60.0, "unlisted", "fs", 27.0)
-    assert state["hold"] == 0.76 and state["means"] == {}
-    assert state["motional"] == pytest.approx(regulation.MOTIONAL_PER_VOLT * regulation.AMPLITUDE_PRESET)
-    assert state["settle"] == regulation.SETTLE_UNKNOWN > regulation.SETTLE_CYCLES
-    assert regulation.preset(15.0, "unlisted")["hold"] == 0.86
-
-
-@pytest.mark.parametrize("process, temp, known", [("ss", 70.0, "slow_hot"), ("ss", -20.0, "slow_cold"),
-                                                  ("ff", 85.0, "fast_cold"), ("tt", -40.0, "tt")])
-def test_preset_nearest_corner(process, temp, known):
-    # a crossing starts from the table corner of its process at the nearest temperature, settling longer
-    state = regulation.preset(60.0, "crossing", process, temp)
-    assert state["source"] == known
-    assert state["hold"] == regulation.PRESETS[(60.0, known)][0]
-    assert state["settle"] == regulation.SETTLE_UNKNOWN
+def test_preset_from_the_model():
+    state = regulation.preset(STATE)
+    assert state["hold"] == 0.7446 and state["motional"] == pytest.approx(1.2888e-3)
+    assert state["means"] == {"v(xi)": 0.2968, "v(xdut.ils)": 0.2929, "v(xo)": 0.7126}
+    assert state["settle"] == regulation.SETTLE_CYCLES == 600
 
 
 def test_preset_arguments_override():
-    state = regulation.preset(60.0, "tt", hold=0.5, settle=10)
+    state = regulation.preset(STATE, hold=0.5, settle=10)
     assert (state["hold"], state["settle"]) == (0.5, 10)
-    assert state["motional"] == pytest.approx(regulation.PRESETS[(60.0, "tt")][1] * 1e-3)
+    assert state["motional"] == pytest.approx(1.2888e-3)
+
+
+@pytest.mark.parametrize("missing", ["vctrl_v", "motional_a", "xo_mean_v"])
+def test_preset_of_an_incomplete_state_fails(missing):
+    state = dict(STATE)
+    del state[missing]
+    with pytest.raises(KeyError):
+        regulation.preset(state)
 
 
 REST = """v(xdut.vdet) = 9.0e-02
@@ -198,16 +184,3 @@ def test_clk_good_at_end_unreadable(tmp_path):
     (tmp_path / "c.txt").write_text(" time v(clk_good)\n0 1\n")
     with pytest.raises(xm.MeasureError):
         regulation.clk_good_at_end(tmp_path / "c.txt", 1.8)
-
-
-def test_schematic_netlist_settles_as_outside_the_table(tmp_path):
-    drawn = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in regulation.DRAWN_CELLS)
-    (tmp_path / "x.spice").write_text(drawn + "* xo_ota\n.subckt xo_ota\n.ends\n")
-    (tmp_path / "s.spice").write_text(drawn.replace("* xo_mirror, extracted by Magic", "* xo_mirror"))
-    assert regulation.extracted(tmp_path / "x.spice")
-    assert not regulation.extracted(tmp_path / "s.spice")
-    exact = regulation.preset(60.0, "tt", "tt", 27.0, table_netlist=True)
-    other = regulation.preset(60.0, "tt", "tt", 27.0, table_netlist=False)
-    assert exact["exact"] and exact["settle"] == regulation.SETTLE_CYCLES
-    assert not other["exact"] and other["settle"] == regulation.SETTLE_UNKNOWN
-    assert other["hold"] == exact["hold"]
