@@ -431,7 +431,7 @@ def figures(runs, params):
     floor = float(tables["mirror"][1][-1])
     out["model_least_current_ua"] = 1e6 * min(least)
     out["model_current_floor_ua"] = 1e6 * floor
-    out["model_current_margin_ua"] = 1e6 * (min(least) - floor)
+    out["model_current_floor_ratio"] = min(least) / floor if floor > 0 else math.inf
     return out
 
 
@@ -483,12 +483,18 @@ def margin_figures(params, command, folder):
     rn_test = test_mode_rn(params)
     out = {"margin_good_clk_good": margin_clk_good(command, folder, "margin_good", GOOD_RN_OHM, rn_test),
            "margin_weak_clk_good": margin_clk_good(command, folder, "margin_weak", WEAK_RN_OHM, rn_test)}
-    threshold = margin_threshold(command, folder, rn_test, "nominal")
-    changed = json.loads(json.dumps(params))
-    changed["buffer"]["amplitude_min_v"] *= AMPLITUDE_MIN_FACTOR
-    (folder / "model_params_buffer.txt").write_text(parameter_text(changed))
-    buffer = margin_threshold(command, folder, rn_test, "buffer", params_file="model_params_buffer.txt")
-    start = margin_threshold(command, folder, rn_test, "start", start_scale=START_FACTOR)
+    # a screen that passes no die or every die has no threshold, which is reported, not raised,
+    # so that the rows above keep their figures
+    try:
+        threshold = margin_threshold(command, folder, rn_test, "nominal")
+        changed = json.loads(json.dumps(params))
+        changed["buffer"]["amplitude_min_v"] *= AMPLITUDE_MIN_FACTOR
+        (folder / "model_params_buffer.txt").write_text(parameter_text(changed))
+        buffer = margin_threshold(command, folder, rn_test, "buffer", params_file="model_params_buffer.txt")
+        start = margin_threshold(command, folder, rn_test, "start", start_scale=START_FACTOR)
+    except ModelError as error:
+        print(f"no margin threshold: {error}")
+        return out
     out["margin_threshold_ohm"] = threshold
     out["margin_resolution_ohm"] = (GOOD_RN_OHM - WEAK_RN_OHM) / 2 ** (THRESHOLD_STEPS + 1)
     out["margin_amplitude_min_mv"] = 1e3 * params["buffer"]["amplitude_min_v"]

@@ -379,7 +379,7 @@ def test_figures_pick_the_worse_ring_and_current(tmp_path, ring_60, ring_15):
     assert out["model_least_current_ua"] == pytest.approx(60.0, abs=1e-3)
     floor = 1e6 * sample()["mirror"]["current_a"][-1]
     assert out["model_current_floor_ua"] == pytest.approx(floor)
-    assert out["model_current_margin_ua"] == pytest.approx(60.0 - floor, abs=1e-3)
+    assert out["model_current_floor_ratio"] == pytest.approx(60.0 / floor, rel=1e-4)
     assert out["model_startup_ms"] == pytest.approx(0.72)
     assert out["model_xi_peak_mv"] == pytest.approx(430, abs=0.5)
 
