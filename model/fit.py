@@ -16,7 +16,7 @@ WORKERS = 3
 
 CORE_CURRENTS_UA = [15, 20, 35, 50, 75, 100, 150, 200, 250, 300, 350]
 GRID_CURRENTS_UA = [25, 50, 100, 150, 220, 320]
-GRID_MOTIONAL_MA = [0.03, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8]
+GRID_MOTIONAL_MA = [0.03, 0.3, 0.6, 0.9, 1.2, 1.35, 1.5, 1.8]
 GRID_AMPLITUDES_V = [0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.45, 0.5, 0.6]
 LOADED_CURRENT_UA = 150
 LOADED_MOTIONAL_MA = [0.03, 0.6, 1.2, 1.8]
@@ -38,6 +38,7 @@ LEVELS_FROM_S = 1.0e-6
 JUDGED_FROM_S = 2.0e-6
 RUN_S = 4.5e-6
 FAST_OHM = 20e3
+MEAN_SETTLED_V = 2e-3
 MEAN_RUN_S = 30e-6
 
 
@@ -215,6 +216,8 @@ def inphase_figures(path, motional, levels_from=LEVELS_FROM_S, levels_to=SETTLE_
         grid, (xi, xo, ils), span = whole_cycles(data, levels_from, levels_to)
         levels = {"xi_mean": np.trapezoid(xi, grid) / span, "xo_mean": np.trapezoid(xo, grid) / span,
                   "ils_mean": np.trapezoid(ils, grid) / span}
+        # R_B carries no dc current, so XI's mean sits on ILS's once it has settled
+        levels["settled"] = abs(levels["xi_mean"] - levels["ils_mean"]) < MEAN_SETTLED_V
         grid, (xi, xo, _), span = whole_cycles(data, judged_from)
     except FitError as error:
         raise FitError(f"{path}: {error}") from None
@@ -229,17 +232,29 @@ def inphase_figures(path, motional, levels_from=LEVELS_FROM_S, levels_to=SETTLE_
 
 
 def resample(points, amplitudes):
-    """A run series of one current on the common amplitude axis, the drive among the columns."""
+    """A run series of one current on the common amplitude axis, the drive among the columns.
+
+    The means come from the runs whose mean settled, straight on beyond the last of them. Deep in
+    compression XO's trough reaches the drain junction and the mean takes several microseconds.
+    """
     measured = np.array([p["amplitude"] for p in points])
     if np.any(np.diff(measured) <= 0):
         raise FitError("the in-phase runs' amplitudes do not rise with the drive")
     out = {}
-    for key in ("resistance", "load", "xi_mean", "xo_mean", "ils_mean", "drive"):
+    for key in ("resistance", "load", "drive"):
         out[key] = np.interp(amplitudes, measured, [p[key] for p in points])
+    settled = [p for p in points if p.get("settled", True)]
+    if len(settled) < 2:
+        raise FitError("fewer than two in-phase runs of a current have a settled mean")
+    axis = np.array([p["amplitude"] for p in settled])
+    for key in ("xi_mean", "xo_mean", "ils_mean"):
+        values = np.array([p[key] for p in settled])
+        slope = (values[-1] - values[-2]) / (axis[-1] - axis[-2])
+        out[key] = np.where(amplitudes > axis[-1], values[-1] + slope * (amplitudes - axis[-1]),
+                            np.interp(amplitudes, axis, values))
     return out
 
 
-# mirror: core current against vctrl, normal and test mode
 def mirror_deck(header, netlist, vdd):
     return head(header, netlist, "model fit: xo_mirror steal characteristic") + f"""
 .param tm=0

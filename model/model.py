@@ -396,7 +396,6 @@ def loop_figures(run, step_s, floor=RING_FLOOR_V):
     start_ring = decay_ratio_pct(time[before], amplitude[before], reach, settled, floor)
     step_ring = decay_ratio_pct(time, amplitude, step_s, window_mean(time, amplitude), floor)
     return {"settled_v": settled, "vctrl_v": window_mean(time, trace["vctrl_v"], step_s),
-            "hold_v": window_mean(time, trace["vctrl_v"], step_s),
             "current_a": window_mean(time, current, step_s),
             "frequency_hz": window_mean(time, trace["frequency_hz"], step_s),
             "xi_mean_v": window_mean(time, trace["xi_mean_v"], step_s),

@@ -30,7 +30,7 @@ def test_rows_missing_and_garbled():
         fit.rows("core 1 nan-ish\n", "core", 1)
 
 
-def inphase_record(path, resistance=80.0, load=9.5e-12, current=1e-3, means=(0.33, 0.75, 0.32), kick=0.0):
+def inphase_record(path, resistance=80.0, load=9.5e-12, current=1e-3, means=(0.33, 0.75, 0.3305), kick=0.0):
     """A run's XI, XO and ILS: the cosine drive sees -resistance in phase and load in series.
 
     kick moves every mean after the settling switch opens, as the real runs do.
@@ -51,7 +51,7 @@ def test_inphase_resistance_and_load(tmp_path, resistance, load):
     assert found["resistance"] == pytest.approx(resistance, abs=0.5)
     assert found["load"] == pytest.approx(load, rel=0.005)
     # the means come from before the switch opens, not from the kicked part after it
-    assert (found["xi_mean"], found["xo_mean"], found["ils_mean"]) == pytest.approx((0.33, 0.75, 0.32), abs=1e-3)
+    assert (found["xi_mean"], found["xo_mean"], found["ils_mean"]) == pytest.approx((0.33, 0.75, 0.3305), abs=1e-3)
 
 
 def test_inphase_rejects_an_inductive_load(tmp_path):
@@ -75,6 +75,26 @@ def test_resample_on_the_common_axis():
     points[2]["amplitude"] = 0.1
     with pytest.raises(fit.FitError, match="do not rise"):
         fit.resample(points, np.array([0.1]))
+
+
+def test_resample_extrapolates_the_settled_means():
+    # the run at 0.6 V has not settled, so its mean is left out and the line through 0.2 V and 0.4 V goes on
+    points = [{"amplitude": a, "resistance": 100.0, "load": 9e-12, "xi_mean": 0.6 - a, "xo_mean": 1.0 - a,
+               "ils_mean": 0.6 - a, "drive": a * 3e-3, "settled": a < 0.5} for a in (0.01, 0.2, 0.4, 0.6)]
+    points[-1]["xi_mean"] = 0.3
+    found = fit.resample(points, np.array([0.3, 0.5, 0.6]))
+    assert found["xi_mean"] == pytest.approx([0.3, 0.1, 0.0])
+    assert found["xo_mean"] == pytest.approx([0.7, 0.5, 0.4])
+    for point in points[1:]:
+        point["settled"] = False
+    with pytest.raises(fit.FitError, match="settled mean"):
+        fit.resample(points, np.array([0.3]))
+
+
+def test_inphase_marks_an_unsettled_mean(tmp_path):
+    found = fit.inphase_figures(inphase_record(tmp_path / "r.txt", means=(0.33, 0.75, 0.30)), 1e-3)
+    assert not found["settled"]
+    assert fit.inphase_figures(inphase_record(tmp_path / "s.txt"), 1e-3)["settled"]
 
 
 def test_loaded_correction_known_shift(tmp_path, monkeypatch):
