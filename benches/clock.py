@@ -12,11 +12,13 @@ POINTS_PER_CYCLE = 1000  # keeps the trapezoidal frequency error near 3 ppm
 LEAD_CYCLES = 30         # the buffer's bias and the detector's inner nodes settle from the preset
 WINDOW_CYCLES = 100      # judged cycles: f, duty and the envelope's rate for the sustain rule
 
-# XI starts 1.5 % below the model's level. The model's amplitude and motional current are good to
-# about 0.5 %, and a start above the set point lets the OTA cut the core current through R_z at
-# once, so the envelope decays at the crystal's own rate through the short window (xi_rate_share
-# -0.050 at tt from the model's level). From below, the loop raises the current instead.
-MOTIONAL_SHARE = 0.985
+# XI starts 1.5 % below the model's level, with the means of that amplitude at the same current.
+# The model's amplitude and motional current are good to about 0.5 %, and a start above the set
+# point lets the OTA cut the core current through R_z at once (xi_rate_share -0.050 at tt from the
+# model's level). The means must go with the amplitude, because XI's mean sets M1's gain and
+# follows only with R_B's 3 us: the same start with the set point's means decayed at -0.061 at
+# fast_cold.
+AMPLITUDE_SHARE = 0.985
 
 
 def clock_deck(header, netlist, vdd, data, motional, initial, lead, window, points):
@@ -53,10 +55,11 @@ def main(argv=None):
     options = arguments(argv)
     folder, vdd, header, netlist, corner, temp = reg.run_setting()
     params, model_figures, runs = reg.model_start(folder, header, netlist, vdd, temp, corner, [xm.R1])
-    state, initial = reg.settled_start(folder, header, netlist, vdd, xm.R1, params, runs)
+    state, initial = reg.settled_start(folder, header, netlist, vdd, xm.R1, params, runs,
+                                       amplitude_share=AMPLITUDE_SHARE)
     print(f"{options.lead} cycles before a window of {options.window}")
 
-    deck = clock_deck(header, netlist, vdd, folder / "clock.txt", MOTIONAL_SHARE * state["motional"], initial,
+    deck = clock_deck(header, netlist, vdd, folder / "clock.txt", state["motional"], initial,
                       options.lead, options.window, options.points)
     (folder / "clock.sp").write_text(deck)
     reg.ngspice(folder, "clock")

@@ -272,9 +272,9 @@ def model_start(folder, header, netlist, vdd, temp, corner, crystals):
     return params, out, runs
 
 
-def settled_start(folder, header, netlist, vdd, r1, params, runs, hold=None, settle=None):
+def settled_start(folder, header, netlist, vdd, r1, params, runs, hold=None, settle=None, amplitude_share=1.0):
     """The preset state and the initial conditions of a run, with the detector balanced from a rest run."""
-    state = preset(model.settled_state(params, runs[r1]), hold, settle)
+    state = preset(model.settled_state(params, runs[r1], amplitude_share), hold, settle)
     (folder / "rest.sp").write_text(rest_deck(header, netlist, vdd, r1))
     ngspice(folder, "rest")
     initial = {"v(xdut.vctrl)": state["hold"], HOLD_NODE: state["hold"], **state["means"],

@@ -438,13 +438,18 @@ def worst(values):
     return max(values)
 
 
-def settled_state(params, run):
-    """State of a loop run before its step, with the levels and motional current for a transistor bench."""
+def settled_state(params, run, amplitude_share=1.0):
+    """State of a loop run before its step, with the levels and motional current for a transistor bench.
+
+    amplitude_share moves XI's amplitude off the settled one at the same core current, with the
+    means and the motional current that go with it.
+    """
     loop = loop_figures(run, 1e-3 * STEP_MS)
-    state = {"amplitude_v": loop["settled_v"], "vctrl_v": loop["vctrl_v"], "current_a": loop["current_a"]}
+    amplitude = amplitude_share * loop["settled_v"]
+    state = {"amplitude_v": amplitude, "vctrl_v": loop["vctrl_v"], "current_a": loop["current_a"]}
     for name in LEVELS:
         axes = grid(params, name, ("levels", "current_a"), ("levels", "amplitude_v"), ("levels", name))
-        state[name] = interpolate(axes, loop["current_a"], loop["settled_v"])
+        state[name] = interpolate(axes, loop["current_a"], amplitude)
     return state
 
 

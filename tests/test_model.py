@@ -501,6 +501,12 @@ def test_settled_state_for_the_benches(sample_run):
     assert state["motional_a"] / state["amplitude_v"] == pytest.approx(3e-3, rel=0.1)
     assert state["xi_mean_v"] < params["levels"]["xi_mean_v"][0][0]
 
+    # a smaller amplitude at the same current drives less motional current and rectifies less
+    lower = model.settled_state(params, runs[15.0], 0.985)
+    assert lower["amplitude_v"] == pytest.approx(0.985 * state["amplitude_v"])
+    assert lower["current_a"] == state["current_a"] and lower["vctrl_v"] == state["vctrl_v"]
+    assert lower["motional_a"] < state["motional_a"] and lower["xi_mean_v"] > state["xi_mean_v"]
+
 
 def test_model_margin_screen(sample_run):
     folder, _, _ = sample_run
