@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/xo26.toml
 CORNER ?= tt
 
-.PHONY: all gmid plots build layout run startup flow test unit signoff pending clean
+.PHONY: all gmid plots build layout run startup startup_15 flow test unit signoff pending clean
 
 all: build
 
@@ -39,6 +39,10 @@ startup:
 	signoff sim $(CONFIG) startup_tran --corner tt --out build/run/startup_tt & \
 	signoff sim $(CONFIG) startup_tran --corner slow_hot --out build/run/startup_slow_hot & \
 	wait
+
+# start from rest on a 15 ohm crystal at fast_cold, outside CI (about an hour of one core)
+startup_15: layout
+	signoff sim $(CONFIG) startup_15 --corner fast_cold --out build/run/startup_15
 
 # the self-test through the stock flow, then STA at slow and fast
 flow:

@@ -28,6 +28,16 @@ dc vib 0.8 1.6 0.05
 let icore = i(vib) * 1e6
 let vga = v(xmirror.ga)
 print icore vga
+
+* floor, steal device driven from the supply and ib at its start-up level
+alter vib dc = 1.1
+let top = v(vdd)[0]
+alter vctrl dc = $&top
+op
+let ib_floor_ua = i(vib) * 1e6
+let nc_floor = v(xmirror.nc)
+print ib_floor_ua nc_floor
+alter vctrl dc = 0.1
 alterparam tm = 1.8
 reset
 op

@@ -16,7 +16,10 @@ GROUP_CASCODE = (dev.pfet, dict(w=20.0, l=0.5, nf=10))
 BIAS_DIODE = (dev.pfet, dict(w=6.0, l=2.0, nf=1))
 PSWITCH = (dev.pfet, dict(w=2.0, l=0.15, nf=1))
 SINK = (dev.nfet, dict(w=20.0, l=4.0, nf=1))
-STEAL = (dev.nfet, dict(w=1.0, l=2.0, nf=1))
+CORE_SINK = (dev.nfet, dict(w=18.0, l=4.0, nf=1))
+FLOOR = (dev.nfet, dict(w=2.0, l=4.0, nf=1))
+STEAL = (dev.nfet, dict(w=8.0, l=2.0, nf=1))
+STEAL_RESISTOR = 12.0
 NSWITCH = (dev.nfet, dict(w=2.0, l=0.15, nf=1))
 NINVERTER = (dev.nfet, dict(w=1.0, l=0.15, nf=1))
 
@@ -199,14 +202,20 @@ dev.rect(top, "nwell", spine_left - 0.5, well_bottom, max(array_right, cascode_r
          row_y[-1] + row_w[-1] + 1.73)
 
 # sink row on the vss rail, the small nmos devices at its left end
-# the pass device sits 0.8 higher, so that its source bar (vpc) clears the rail
+# the pass and steal devices sit 0.8 higher, so that their source bars (vpc, the steal resistor)
+# clear the rail
 y = sink_y
+switches, switch_right = place_row([("xninv", NINVERTER, 0.0), ("xnpass", NSWITCH, 0.8)], left, y)
+resistor_x = switch_right + GAP + 0.5
+resistor_y = y + 2.6
+steal_resistor = dev.res_high_po(top, resistor_x, resistor_y, STEAL_RESISTOR)
 sinks, sink_right = place_row([
-    ("xninv", NINVERTER, 0.0), ("xnpass", NSWITCH, 0.8), ("xnst", STEAL, 0.0),
+    ("xnst", STEAL, 0.8),
     ("dummy_left", SINK, 0.0), ("xnls", SINK, 0.0), ("xndb", SINK, 0.0), ("xnc", SINK, 0.0),
-    ("xnb", SINK, 0.0), ("xncc", SINK, 0.0), ("xnota", SINK, 0.0), ("xnbuf", SINK, 0.0),
-    ("xnvc", SINK, 0.0), ("dummy_right", SINK, 0.0),
-], left, y)
+    ("xnb", SINK, 0.0), ("xncc", CORE_SINK, 0.0), ("xnfl", FLOOR, 0.0), ("xnota", SINK, 0.0),
+    ("xnbuf", SINK, 0.0), ("xnvc", SINK, 0.0), ("dummy_right", SINK, 0.0),
+], steal_resistor["bbox"].right + GAP, y)
+sinks.update(switches)
 vss = dev.tap_bar(top, dev.db.DBox(spine_left, y - 1.0, sink_right, y - 0.4), "p")["met1"]
 upper = dev.tap_bar(top, dev.db.DBox(spine_left, substrate_tap[0], sink_right, substrate_tap[1]), "p")["met1"]
 dev.rect(top, "met1", spine_left, vss.bottom, spine_left + SPINE, upper.top)
@@ -220,15 +229,20 @@ drop("VPC", sinks["xnpass"]["source"].center().x, height["VPC"])
 drop("NC", drain_to(sinks["xnst"], height["NC"]), height["NC"])
 dev.port(top, "VCTRL", "met1", sinks["xnst"]["gate"][0])
 
-# the steal device is a low-threshold nfet
-dev.rect_box(top, "lvtn", dev.grow(sinks["xnst"]["diff"], 0.18, 0.36))
+# steal resistor, its lower head on the steal source and its upper head on the substrate tap
+head, source = steal_resistor["a"], sinks["xnst"]["source"]
+dev.rect(top, "met1", head.left, source.bottom, source.right, source.top)
+dev.rect(top, "met1", head.left, source.bottom, head.right, head.top)
+head = steal_resistor["b"]
+dev.rect(top, "met1", head.left, head.bottom, head.right, upper.top)
 
 for name in ("dummy_left", "dummy_right"):
     tie(sinks[name], vss)
 for name in ("xnc", "xnb"):
     dev.diode(top, sinks[name])
 for name, gate, drain in (("xnls", "NG", None), ("xndb", "NG", None), ("xnc", "NC", None), ("xnb", "NG", None),
-                          ("xncc", "NC", "PD2"), ("xnota", "NG", None), ("xnbuf", "NG", None), ("xnvc", "NG", "VPC")):
+                          ("xncc", "NC", "PD2"), ("xnfl", "NG", "PD2"), ("xnota", "NG", None), ("xnbuf", "NG", None),
+                          ("xnvc", "NG", "VPC")):
     device = sinks[name]
     drop(gate, gate_to(device, height[gate]), height[gate])
     if drain:

@@ -25,16 +25,24 @@ xnota IOTA NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=
 xnbuf IBUF NG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * core branch copy, diode and steal device
-* the steal device is long and low-threshold, so vctrl spans it from about 0.4 v (off) to 0.9 v.
-* A 15 ohm crystal at slow_hot then regulates below the ota's top of about 1 v, and the slope
-* at the 60 ohm point stays that of the plain 1/2 device, which the fast_cold loop needs
 xpm2 PB2 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xpc2 NC VPC PB2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xnst NC VCTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* core pmos master
-xncc PD2 NC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* steal device over its source resistor
+* 8/2 at about 0.6 ua/um near the 60 ohm point, gm/id 17 (tt) to 20 (fast_cold); the 12 kohm
+* resistor brings its transconductance back to that of the former 1/2 lvt device, about 40 us.
+* The wide device puts the curve where the lvt one was, so a 15 ohm crystal regulates near
+* 0.83 v at slow_hot, below the ota's top
+xnst NC VCTRL NS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrst NS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12
+
+* core pmos master, fed by the branch copy and by a fixed floor
+* the floor sink takes its 1 ua from the nmos bias master, out of the steal device's reach, so
+* that a railed ota leaves the core about 25 ua. The copy is 18/20 of the diode, so that the
+* start-up current stays 300 ua
+xncc PD2 NC VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xnfl PD2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc3 PD2 VPC PA2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpm3 PA2 PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
