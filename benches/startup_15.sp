@@ -35,8 +35,8 @@ cclk clk 0 200f
 xcrystal xi xo crystal r1=15 i0=4.5u
 xboard xi xo 0 board
 
-* 60 points a cycle, 0.9 ms: past the first overshoot, the floor and the return to the set point
-.tran 641.8p 0.9m 0 641.8p
+* 60 points a cycle, 0.7 ms: past the first overshoot, the floor and the return to the set point
+.tran 641.8p 0.7m 0 641.8p
 
 .control
 set wr_singlescale
