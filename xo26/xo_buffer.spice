@@ -3,9 +3,9 @@
 * input coupling
 * bottom plates on XI, so their substrate load sits on the driven node
 xcc1 gate XI sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-+ $ 0.5 pF against about 0.1 pF of gate, so the gate keeps 0.83 of xi
++ $ 0.5 pF against the units' gates and the sense, so the gate keeps 0.78 of xi (tt, small signal)
 xcc2 gate_p XI sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
-+ $ 0.25 pF against about 0.06 pF of gate
++ $ 0.25 pF, so the pmos gate keeps 0.77 of xi as the nmos gate does
 
 * current reference from IBUF
 * the diode must leave the mirror's sink 0.3 V at slow_cold, which caps its vsg
@@ -132,11 +132,12 @@ xhp hit sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 + $ minimum size
 
 * amplitude flag
-* each hit empties hold at once, and a weak copy refills it in about 0.4 us
+* each hit empties hold at once, and a weak copy refills it, so en falls about 0.3 us after
+* the last crest above the threshold
 xfd hold hit VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + $ minimum size, empties 0.1 pF within a hit
 xfu hold IBUF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ $ long copy, about 0.25 ua
++ $ long copy, about 0.45 ua
 xch hold VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 + $ 0.1 pF
 

@@ -22,8 +22,9 @@ Fix
 An amplitude sense gates the third stage. A half unit of the input NMOS (xsn) on the input gate,
 cascoded as the units are, works against a PMOS (xsp) on the PMOS input gate that carries 1.25
 times its current at rest, so that the node sense falls only near the crest of an XI above about
-30 mV. Each such crest empties the node hold, a weak copy refills it in about 0.4 µs, and a Schmitt
-trigger on hold drives en. With en low, drv stays high and CLK low.
+30 mV. Each such crest empties the node hold, a weak copy refills it, and a Schmitt trigger on
+hold drives en. With en low, drv stays high and CLK low. In a trial deck at tt, en rose 5.6 ns
+after a 400 mV sine started and fell 0.29 µs after it stopped.
 
 The sense was sized in four steps, each with the amplitude sweep of a trial deck at tt:
 
