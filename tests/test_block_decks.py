@@ -129,3 +129,58 @@ def test_ota_deck_reads_the_worse_common_mode_either_way(tmp_path, order):
     assert figures["cint_pf"] == pytest.approx(20.01, rel=0.002)
     assert figures["rz_mohm"] == pytest.approx(2.35, rel=0.002)
     assert figures["tz_us"] == pytest.approx(47.0, rel=0.005)
+
+
+def buffer_xi_amplitude(source):
+    """Amplitude at xi behind the bench's 440 ohm and 14 pF, with the stand-in's 100 fF and 500 kohm."""
+    load = 1 / (1j * OMEGA * 14.1e-12 + 1 / 500e3)
+    return source * abs(load / (440 + load))
+
+
+def hysteresis_duty(amplitude, rise=0.02, fall=0.04):
+    """Duty of a comparator that rises at rise above the mean and falls at fall below it, in %."""
+    return 100 * (0.5 + (math.asin(fall / amplitude) - math.asin(rise / amplitude)) / (2 * math.pi))
+
+
+@pytest.mark.parametrize("slow", ["p", "n"])
+def test_buffer_deck_reads_the_standin(tmp_path, slow):
+    code, output, figures = blockdeck.run("buffer.sp", {"xo_buffer.spice": f"standin_buffer_slow_{slow}.spice"},
+                                          tmp_path, models=True)
+    assert code == 0, output
+    assert figures["cin_ff"] == pytest.approx(100, rel=1e-3)
+    assert figures["rin_kohm"] == pytest.approx(500, rel=1e-3)
+    assert figures["cin_400_ff"] == pytest.approx(100, rel=0.01)
+    assert figures["rin_400_kohm"] == pytest.approx(500, rel=0.01)
+    for tag in (70, 150, 400, 600):
+        expected = hysteresis_duty(buffer_xi_amplitude(tag * 1e-3))
+        assert figures[f"duty_{tag}_pct"] == pytest.approx(expected, abs=0.2), tag
+    assert figures["pulses_missing"] == 0
+
+    # 100 uA in the stand-in and the 10 uA sink through its ibuf resistor
+    assert figures["idd_ua"] == pytest.approx(110, rel=0.01)
+    assert figures["idle_ua"] == pytest.approx(110, rel=0.01)
+
+    # the comparator toggles once xi reaches 40 mV below its mean; the search halves 135 mV seven times
+    assert 40 <= figures["threshold_mv"] <= 41
+
+    # a damping of 0.5 overshoots by exp(-pi / sqrt(3)); either gate may be the slow one
+    assert figures["bias_overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi / math.sqrt(3)), abs=0.3)
+    # vdd/2 rises at 0.09 V/us for 10 us into a 2 us filter; CLK's level into a 3 us filter of vdd
+    lag = 0.09 * 2 * (1 - math.exp(-5))
+    assert figures["bias_settle_us"] == pytest.approx(2 * math.log(lag / 5e-3), abs=0.1)
+    enable_lag = 0.18 * 3 * (1 - math.exp(-10 / 3))
+    assert figures["clk_settle_us"] == pytest.approx(3 * math.log(enable_lag / 0.18), abs=0.1)
+
+
+def test_buffer_duty_deck_reads_the_standin(tmp_path):
+    code, output, figures = blockdeck.run("buffer_duty.sp", {"xo_buffer.spice": "standin_buffer_slow_p.spice"},
+                                          tmp_path, models=True)
+    assert code == 0, output
+    assert figures["duty_pct"] == pytest.approx(hysteresis_duty(buffer_xi_amplitude(0.4)), abs=0.2)
+
+
+def test_buffer_deck_without_clean_pulses_prints_no_threshold(tmp_path):
+    code, output, figures = blockdeck.run("buffer.sp", {"xo_buffer.spice": "standin_buffer_dead.spice"},
+                                          tmp_path, models=True)
+    assert "threshold_mv" not in figures
+    assert figures["pulses_missing"] == 40
