@@ -29,16 +29,14 @@ OTA_VCTRL_V = 0.75
 STEP_V = -0.02
 AMPLITUDE_STEP_V = 0.02
 
-# in-phase runs: 20 kohm from XI to ILS settles XI's mean within about 1.2 us, then opens. The
-# means are read just before it opens, because opening it kicks ILS and XO by tens of mV for
-# microseconds, and the resistance and load over the whole cycles after it
+# in-phase runs: 20 kohm from XI to ILS settles XI's mean within about 1.2 us, then opens, and
+# everything is read over the whole cycles after it
 POINTS_PER_CYCLE = 40
 SETTLE_S = 1.8e-6
-LEVELS_FROM_S = 1.0e-6
 JUDGED_FROM_S = 2.0e-6
 RUN_S = 4.5e-6
 FAST_OHM = 20e3
-MEAN_SETTLED_V = 2e-3
+MEAN_SETTLED_V = 1e-3
 MEAN_RUN_S = 30e-6
 
 
@@ -205,20 +203,18 @@ def whole_cycles(data, start, stop=None):
     return grid, [np.interp(grid, data[:, 0], data[:, k]) for k in range(1, data.shape[1])], end - start
 
 
-def inphase_figures(path, motional, levels_from=LEVELS_FROM_S, levels_to=SETTLE_S, judged_from=JUDGED_FROM_S):
+def inphase_figures(path, motional, judged_from=JUDGED_FROM_S):
     """XI amplitude, the means of XI, XO and ILS, the in-phase resistance and the series load.
 
     The drive is motional*cos(wt) into XI, so the quadrature voltage of a capacitance C is
-    -motional/(wC) against the same cosine's phase shifted by 90 degrees.
+    -motional/(wC) against the same cosine's phase shifted by 90 degrees. Opening the switch
+    kicks ILS and XO together by tens of mV, and they creep back for microseconds while XI's mean
+    stays, so ILS is taken on XI (R_B carries no dc current) and XO one drop of the level shift
+    above it. A mean that moves by MEAN_SETTLED_V between the halves of the window has not settled.
     """
     data = wrdata(path, 4)
     try:
-        grid, (xi, xo, ils), span = whole_cycles(data, levels_from, levels_to)
-        levels = {"xi_mean": np.trapezoid(xi, grid) / span, "xo_mean": np.trapezoid(xo, grid) / span,
-                  "ils_mean": np.trapezoid(ils, grid) / span}
-        # R_B carries no dc current, so XI's mean sits on ILS's once it has settled
-        levels["settled"] = abs(levels["xi_mean"] - levels["ils_mean"]) < MEAN_SETTLED_V
-        grid, (xi, xo, _), span = whole_cycles(data, judged_from)
+        grid, (xi, xo, ils), span = whole_cycles(data, judged_from)
     except FitError as error:
         raise FitError(f"{path}: {error}") from None
     phase = 2 * math.pi * FREQUENCY * grid + math.pi / 2
@@ -227,7 +223,11 @@ def inphase_figures(path, motional, levels_from=LEVELS_FROM_S, levels_to=SETTLE_
     quadrature = 2 * np.trapezoid(difference * np.cos(phase), grid) / span
     if quadrature >= 0:
         raise FitError(f"{path}: the load is not capacitive")
-    return {"amplitude": (xi.max() - xi.min()) / 2, **levels,
+    xi_mean = np.trapezoid(xi, grid) / span
+    half = len(grid) // 2
+    return {"amplitude": (xi.max() - xi.min()) / 2, "xi_mean": xi_mean, "ils_mean": xi_mean,
+            "xo_mean": xi_mean + np.trapezoid(xo - ils, grid) / span,
+            "settled": abs(xi[half:].mean() - xi[:half].mean()) < MEAN_SETTLED_V,
             "resistance": -in_phase / motional, "load": -motional / (2 * math.pi * FREQUENCY * quadrature)}
 
 
@@ -235,7 +235,7 @@ def resample(points, amplitudes):
     """A run series of one current on the common amplitude axis, the drive among the columns.
 
     The means come from the runs whose mean settled, straight on beyond the last of them. Deep in
-    compression XO's trough reaches the drain junction and the mean takes several microseconds.
+    compression XO's trough reaches the drain junction, and XI's mean then moves for microseconds.
     """
     measured = np.array([p["amplitude"] for p in points])
     if np.any(np.diff(measured) <= 0):

@@ -30,17 +30,19 @@ def test_rows_missing_and_garbled():
         fit.rows("core 1 nan-ish\n", "core", 1)
 
 
-def inphase_record(path, resistance=80.0, load=9.5e-12, current=1e-3, means=(0.33, 0.75, 0.3305), kick=0.0):
+def inphase_record(path, resistance=80.0, load=9.5e-12, current=1e-3, means=(0.33, 0.75, 0.3305), kick=0.0,
+                   drift=0.0):
     """A run's XI, XO and ILS: the cosine drive sees -resistance in phase and load in series.
 
-    kick moves every mean after the settling switch opens, as the real runs do.
+    kick moves ILS and XO together after the settling switch opens, as the real runs do, and
+    drift moves XI's mean by that much over the run.
     """
     time = np.arange(0, fit.RUN_S, 1 / (fit.FREQUENCY * 80))
     omega = 2 * math.pi * fit.FREQUENCY
     difference = current * (-resistance * np.cos(omega * time) + np.sin(omega * time) / (omega * load))
-    shift = np.where(time > fit.SETTLE_S, kick, 0.0)
-    xi = means[0] + shift + 0.4 * difference
-    xo = xi - difference + means[1] - means[0]
+    shift = np.where(time > fit.SETTLE_S, kick * np.exp(-(time - fit.SETTLE_S) / 2e-6), 0.0)
+    xi = means[0] + drift * time / fit.RUN_S + 0.4 * difference
+    xo = xi - difference + means[1] - means[0] + shift
     ils = means[2] + shift + 0 * time
     return write(path, time, xi, xo, ils)
 
@@ -50,8 +52,8 @@ def test_inphase_resistance_and_load(tmp_path, resistance, load):
     found = fit.inphase_figures(inphase_record(tmp_path / "r.txt", resistance, load, kick=0.03), 1e-3)
     assert found["resistance"] == pytest.approx(resistance, abs=0.5)
     assert found["load"] == pytest.approx(load, rel=0.005)
-    # the means come from before the switch opens, not from the kicked part after it
-    assert (found["xi_mean"], found["xo_mean"], found["ils_mean"]) == pytest.approx((0.33, 0.75, 0.3305), abs=1e-3)
+    # ILS sits on XI's mean and XO one level-shift drop above it, whatever the kick
+    assert (found["xi_mean"], found["xo_mean"], found["ils_mean"]) == pytest.approx((0.33, 0.7495, 0.33), abs=1e-4)
 
 
 def test_inphase_rejects_an_inductive_load(tmp_path):
@@ -91,10 +93,11 @@ def test_resample_extrapolates_the_settled_means():
         fit.resample(points, np.array([0.3]))
 
 
-def test_inphase_marks_an_unsettled_mean(tmp_path):
-    found = fit.inphase_figures(inphase_record(tmp_path / "r.txt", means=(0.33, 0.75, 0.30)), 1e-3)
+@pytest.mark.parametrize("drift", [-0.01, 0.01])
+def test_inphase_marks_an_unsettled_mean(tmp_path, drift):
+    found = fit.inphase_figures(inphase_record(tmp_path / "r.txt", drift=drift), 1e-3)
     assert not found["settled"]
-    assert fit.inphase_figures(inphase_record(tmp_path / "s.txt"), 1e-3)["settled"]
+    assert fit.inphase_figures(inphase_record(tmp_path / "s.txt", drift=drift / 10, kick=0.03), 1e-3)["settled"]
 
 
 def test_loaded_correction_known_shift(tmp_path, monkeypatch):
