@@ -12,13 +12,13 @@ POINTS_PER_CYCLE = 1000  # keeps the trapezoidal frequency error near 3 ppm
 LEAD_CYCLES = 30         # the buffer's bias and the detector's inner nodes settle from the preset
 WINDOW_CYCLES = 100      # judged cycles: f, duty and the envelope's rate for the sustain rule
 
-# XI starts 1.5 % below the model's level, with the means of that amplitude at the same current.
-# The model's amplitude and motional current are good to about 0.5 %, and a start above the set
-# point lets the OTA cut the core current through R_z at once (xi_rate_share -0.050 at tt from the
-# model's level). The means must go with the amplitude, because XI's mean sets M1's gain and
-# follows only with R_B's 3 us: the same start with the set point's means decayed at -0.061 at
-# fast_cold.
-AMPLITUDE_SHARE = 0.985
+# XI starts 0.5 % below the model's level, with the means of that amplitude at the same current.
+# A start above the set point lets the OTA cut the core current through R_z at once, so the
+# envelope decays through the short window (xi_rate_share -0.050 at tt from the model's level).
+# A start further below kicks VCTRL down through R_z instead, and the core's load moves with the
+# current: 1.5 % below read f_err_ppm 16.8 at tt and 41.9 at fast_cold, against -0.2 at tt from
+# the model's level.
+AMPLITUDE_SHARE = 0.995
 
 
 def clock_deck(header, netlist, vdd, data, motional, initial, lead, window, points):
