@@ -42,7 +42,7 @@ xmn3 dio dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78
 xmn4 VCTRL dio VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 + $ matched to xmn3
 
-* loop zero, r_z times c_int 47 us at tt
+* loop zero, r_z times c_int 118 us at tt
 xrz1 VCTRL z1 VSS sky130_fd_pr__res_high_po w=0.35 l=585
 xrz2 z1 z2 VSS sky130_fd_pr__res_high_po w=0.35 l=585
 xrz3 z2 z3 VSS sky130_fd_pr__res_high_po w=0.35 l=585
@@ -57,7 +57,10 @@ xclu VCTRL VCTRL hold VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 xcld hold hold VCTRL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ matched to xclu
 
-* integrating capacitor, eight 2.5 pf tiles
+* integrating capacitor, twenty 2.5 pf tiles
+* with 20 pf the integrator wound up to the top of the steal range during the first overshoot
+* on a 15 ohm crystal, and the envelope came back with an undershoot of a third of it. At 40 pf
+* the undershoot was still 2.4 % of the overshoot at tt
 xci1 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci2 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci3 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
@@ -66,6 +69,18 @@ xci5 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci6 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci7 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 xci8 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci9 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci10 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci11 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci12 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci13 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci14 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci15 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci16 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci17 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci18 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci19 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
+xci20 hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=31.25
 
 * a pole near 70 khz on vctrl. Without it the path through r_z closed a loop around the
 * core at 1.4 mhz at fast_cold.
