@@ -50,8 +50,7 @@ xrz4 z3 hold VSS sky130_fd_pr__res_high_po w=0.35 l=585
 
 * step limit across r_z, one diode each way
 * a railed ota drives its 1 ua tail through r_z, a 2.35 v step that would carry vctrl to the top
-* of its range at once. Each 10/1 diode clips it near 0.6 v (its body on vss adds about 0.1 v at
-* fast_cold), and within 0.1 v of balance it runs below 1e-3 of its 1 ua, off
+* of its range at once. Each diode clips the step near 0.6 v and is off near balance
 xclu VCTRL VCTRL hold VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + $ gm/id 22 at 0.1 ua/um
 xcld hold hold VCTRL VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -57,6 +57,8 @@ The steal device is an nfet_01v8 of w = 8 µm and l = 2 µm over a res_high_po o
 l = 12 µm (about 12 kΩ) in its source. The wide device lowers its gate voltage at a given current
 by about 0.1 V, which the low-threshold implant used to do, and the resistor brings the slope at
 the 60 Ω operating point of fast_cold back to that of the former device. The curve now lies
-slightly below the old one at slow_hot, so a 15 Ω crystal there regulates at VCTRL = 0.832 V
-(core current 55 µA), and the 60 Ω loop at fast_cold settles at 0.751 V (144 µA). The layout
+slightly below the old one at slow_hot. On the schematic, runs of 8,000 cycles of the regulation
+deck (about 0.3 ms, from presets near the settled state) settled a 15 Ω crystal at slow_hot at
+VCTRL = 0.832 V and 55 µA of core current, a 15 Ω crystal at fast_cold at 0.826 V and 51 µA, and a
+60 Ω crystal at fast_cold at 0.751 V and 144 µA, each without ringing. The layout
 draws the resistor as one res_high_po segment beside the steal device, and no lvtn is left.
