@@ -45,6 +45,11 @@ the clamp described below.
      - −0.345
      - +0.007
      - 40.3
+   * - floor of 26 µA, no clamp across R_z
+     - 509.5
+     - −0.359
+     - −0.004
+     - 26.2
    * - floor of 26 µA, VCTRL held above about 0.19 V by an nfet follower from the OTA's load diode
      - 501.0
      - −0.345
@@ -54,7 +59,9 @@ the clamp described below.
 A higher floor barely lifts XI, because in the core's class-C operation XI's mean falls by about
 as much as the amplitude rises, so the trough moves about twice as far as the peak. At 40 µA the
 floor also lies within 22 % of the least regulated current and slows the envelope's return. The
-lower bound on VCTRL took 11 mV off the first peak and was not kept.
+lower bound on VCTRL took 11 mV off the first peak and was not kept. The clamp across R_z changes
+the first overshoot by about 2 mV, because VCTRL passes the top of the steal range within about
+15 µs of the first step with or without it.
 
 Fix
 ---
