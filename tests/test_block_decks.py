@@ -184,3 +184,22 @@ def test_buffer_deck_without_clean_pulses_prints_no_threshold(tmp_path):
                                           tmp_path, models=True)
     assert "threshold_mv" not in figures
     assert figures["pulses_missing"] == 40
+
+
+def test_mirror_deck_reads_core_current_floor_and_test_mode(tmp_path):
+    code, output, figures = blockdeck.run("mirror.sp", {"xo_mirror.spice": "standin_mirror_steal.spice"},
+                                          tmp_path)
+    assert code == 0, output
+
+    # the stand-in's current rises by a tenth a volt of its source-drain drop, from vdd to ib
+    assert figures["ib_ua"] == pytest.approx(300 * (1 + 0.1 * (1.8 - 1.2)), rel=1e-3)
+    assert figures["ib_floor_ua"] == pytest.approx(25 * (1 + 0.1 * (1.8 - 1.1)), rel=1e-3)
+    # reset puts ib back at its netlist level of 1.2 V for the test-mode point
+    assert figures["ib_tm_ua"] == pytest.approx(100 * (1 + 0.1 * (1.8 - 1.2)), rel=1e-3)
+    assert figures["nc_floor"] == pytest.approx(0.45, abs=1e-4)
+    assert figures["vpct_tm"] == pytest.approx(1.35, abs=1e-4)
+
+
+def test_mirror_deck_without_the_inner_nodes_prints_no_floor(tmp_path):
+    code, output, figures = blockdeck.run("mirror.sp", {"xo_mirror.spice": "standin_mirror.spice"}, tmp_path)
+    assert "nc_floor" not in figures
