@@ -24,16 +24,20 @@ Design
    * - mirror
      - Low-voltage cascode mirror of 10 µA units from IREF: 30 units to the core in three groups
        (two are cut in test mode), sinks for the level shift, the detector, the OTA and the buffer,
-       and a low-threshold steal device on VCTRL that takes current from the core branch only.
+       and a steal device on VCTRL (nfet_01v8 over a res_high_po) that takes current from the core
+       branch only. A 1 µA floor from the NMOS bias master, out of the steal device's reach, leaves
+       the core 23 µA to 26 µA at any VCTRL.
    * - detector
      - AC-coupled source-follower peak detector and a matched replica; the set point is a
        res_high_po drop whose current tracks the resistor.
    * - OTA
-     - Five-transistor OTA with a PMOS pair, integrating VDET − VREF onto C_int (about 20 pF)
-       through R_z (about 1.9 MΩ), with 1 pF on VCTRL.
+     - Five-transistor OTA with a PMOS pair, integrating VDET − VREF onto C_int (50 pF) through
+       R_z (about 1.9 MΩ), with 1 pF on VCTRL and a pair of diodes across R_z that clips the OTA's
+       step near 0.6 V.
    * - buffer
-     - AC-coupled NMOS stage starved at 40 µA from IBUF with its gate biased from a replica,
-       then three inverters into 200 fF.
+     - Four cascoded inverter units at 40 µA from IBUF, each device AC-coupled to XI, the NMOS
+       gate biased from a replica unit and the PMOS gate from the IBUF copy line, then inverters
+       into 200 fF. An amplitude sense holds CLK low while XI's amplitude is below about 30 mV.
    * - self-test
      - xo26_selftest on sky130_fd_sc_hd: an 11-bit saturating edge counter in the clk_xo domain,
        windows of 64 ref_clk cycles, a two-flop synchroniser each way and a toggle handshake.
@@ -269,14 +273,15 @@ Modes
 
 **Start-up.** At power-up the bias settles within 20 µs. The core then starts with its full
 300 µA and the amplitude grows from the thermal level with a time constant of 2·L1/(Rn − R1),
-about 60 µs at slow_hot. The clock starts as soon as the buffer squares XI, which it does from
-1 mV or less in its block run (a simulation without noise), so the self-test sees a correct count
-long before the amplitude reaches its set point.
-clk_good rises at the end of the first whole window after the clock starts.
+about 60 µs at slow_hot. The clock starts when XI's amplitude passes the buffer's threshold of
+30 mV to 33 mV (buffer bench), well before the amplitude reaches its set point, and clk_good rises
+at the end of the first whole window after that. A crystal that cannot start leaves CLK low.
+On a low-ESR crystal the first overshoot drives VCTRL to the top of the steal range, and the floor
+holds the core near 25 µA until the envelope returns to the set point.
 
 **Regulation.** The detector and its replica balance when XI's peak equals the set point. The OTA
-integrates their difference, and VCTRL settles near 0.74 V with a 60 Ω crystal and near 0.85 V
-with a 15 Ω one, where the steal device leaves just the current that sustains the set point.
+integrates their difference, and VCTRL settles near 0.74 V with a 60 Ω crystal and near 0.82 V
+to 0.88 V with a 15 Ω one, where the steal device leaves just the current that sustains the set point.
 
 **Test mode and the margin screen.** With TM high, two of the three groups of core units are cut,
 the loop winds VCTRL down to 0 V, and the oscillation limits itself. The screen is a start from
@@ -302,7 +307,8 @@ reads on every die. Keep XI short and guarded by VSS, because the detector and t
 directly. IREF must be a 10 µA sink with at least 10 MΩ of output resistance; with IREF open the core
 stays dead and clk_good stays low. TM is a logic input referred to VDD and must be held low in
 operation. The self-test needs ref_clk at 1 MHz from the tester and a reset pulse at power-up; its
-verdict is ready one to two self-test periods (72 µs each) after the clock starts.
+verdict is ready one to two self-test periods (72 µs each) after the clock starts. With no
+crystal, a crystal that cannot start or IREF open, CLK stays low and so does clk_good.
 
 Curves
 ------

@@ -479,3 +479,125 @@ row at slow_hot has no figure; the transistor loop from its settled preset drift
 2.7 mV apart, envelope at −0.22 of R1/(2·L1)). With the counter wrapping (selftest_wraps), the
 58 MHz and 90 MHz cases read good counts and the bench reports 2 failures. With IREF misspelt
 (iref_misspelt), main_tt fails as under D5.
+
+Findings of the review of the built design
+------------------------------------------
+
+A third review simulated failure modes of the design that met the specification (commit 9bac372),
+read and extracted the three drawn blocks, and ran the model outside the regulation bench. R1 to
+R9 are circuit and model faults, R10 to R14 layout faults, R15 the first command of a new user.
+Figures marked CI come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, and status
+   * - R1
+     - serious
+     - 15 Ω crystal at fast_cold, start from rest: the first overshoot (511 mV) railed the OTA,
+       whose 1 µA through R_z stepped VCTRL to 1.29 V. The core current fell to about zero, and
+       XI's trough reached −0.42 V and XO's −0.10 V for about 190 µs.
+     - The core's PMOS master takes 1 µA from the NMOS bias master beside the branch copy, out of
+       the steal device's reach, which leaves the core 23 µA to 26 µA at any VCTRL. Two nfet_01v8
+       diodes across R_z clip the OTA's step near 0.6 V and are off near balance. C_int went from
+       20 pF to 50 pF, so that the integrator no longer winds to the top of the steal range during
+       the first overshoot (doc/failures/overshoot_core_cut.rst, loop_ring_15_ohm_start.rst).
+     - Rows core_floor (mirror bench, 15 µA to 40 µA), model_current (least core current after
+       start-up at least 15 µA, model, 15 Ω and 60 Ω) and loop_ring and model_ring, all in CI.
+       ``make startup_15`` runs the transistor start from rest (doc/startup_15.rst). Met.
+   * - R2
+     - serious
+     - R1 = 600 Ω with XI kicked to 1.5 mV: the decaying ring was squared down to 0.82 mV, 1,660
+       edges in each 64 µs window, inside clk_good's band.
+     - The buffer senses its own input swing and holds CLK low below 30 mV to 33 mV at XI
+       (doc/failures/buffer_dead_crystal_clock.rst).
+     - Row dead_clock (600 Ω crystal, XI at 5 mV, 100 µs: no CLK edge), every corner, CI. The
+       buffer bench prints threshold_mv. Met.
+   * - R3
+     - serious
+     - The steal device was an nfet_01v8_lvt, outside the specification's devices.
+     - An nfet_01v8 of 8/2 over a 12 kΩ res_high_po, whose curve lies where the low-threshold
+       device's did (doc/failures/steal_device_lvt.rst). The mirror is redrawn.
+     - regulation_15 at every corner and xo_mirror's DRC and LVS, CI. Met.
+   * - R4
+     - moderate
+     - The buffer's first two stages were class-A NMOS stages, not the self-biased inverter that
+       the specification names.
+     - Four cascoded inverter units, each device driven through its own coupling capacitor, the
+       NMOS gate biased from a replica unit and the PMOS gate from the IBUF copy line
+       (doc/failures/buffer_cascode_bias_deadlock.rst, buffer_second_stage_duty.rst,
+       buffer_inverter_loading.rst).
+     - Rows duty, duty_mc, tm_clock and pn_floor, CI. Met.
+   * - R5
+     - serious
+     - The model's frequency came from the small-signal load at 200 µA, +38 ppm to +74 ppm
+       against the transistors' +5 ppm to +20 ppm.
+     - The load comes from the quadrature part of in-phase transient runs at the set point.
+     - Row model_frequency (model less transistors within ± 10 ppm, clock bench), CI. Met.
+   * - R6
+     - moderate
+     - The model's Rn was the AC value times a transient shape, 5 % to 10 % above the transient Rn.
+     - Rn and the load are fitted on a grid of six currents and nine amplitudes of in-phase
+       transient runs, with the shift that the detector and buffer add from loaded runs
+       (doc/failures/model_small_signal_fit.rst).
+     - model_agree, CI. Met.
+   * - R7
+     - moderate
+     - The OTA's output resistance leaked VCTRL to ground, which made all of model_agree.
+     - The leak runs to the OTA's zero-current level.
+     - model_agree, CI. Met.
+   * - R8
+     - serious
+     - loop_ring read the last 2 ms only and stayed at 0 % with R_z cut to 1/30, while the
+       envelope rang six times.
+     - loop_ring is the worst ratio of successive extremes of the envelope's deviation from its
+       settled level, after start-up and after a step of R1, with 15 Ω and 60 Ω crystals. The
+       peak follower is one-sided (fast attack, droop from the bleed current).
+     - loop_ring and model_ring, CI; tests/test_model.py reads a ringing trace of known ratio, and
+       the model with R_z cut to 1/30 reads 77 % to 80 %. The new figure found R1's ring after
+       the 15 Ω start (38 % at tt), which the larger C_int removed. Met.
+   * - R9
+     - moderate
+     - The margin screen's threshold rested on the buffer grid's 1 mV floor and was stated
+       nowhere.
+     - The model's smallest squared amplitude is fitted from the buffer, and the model bench
+       finds the screen's threshold in Ω of test-mode Rn.
+     - margin_good and margin_weak, CI; threshold and sensitivity in the datasheet. Met.
+   * - R10
+     - serious
+     - The core's XO via stack carries all of IB through one via1 cut, 103 % of its rating at
+       85 °C.
+     - Open: several cuts a level and a wider met1 run, with an own check of current against
+       rating, when the whole macro is drawn.
+     - Not built.
+   * - R11
+     - moderate
+     - M1's gate is fed from one end, 342 Ω into the gates at 26 MHz.
+     - Open: gate pads at both ends, a met2 strap, the core signed with RC extraction.
+     - Not built.
+   * - R12
+     - serious for integration
+     - ILS, IDB, IOTA and IBUF are ported on drain bars that cannot take a via; VCTRL and IB are
+       interior.
+     - Open: every pin on the block's edge on a pad that takes a via.
+     - Not built.
+   * - R13
+     - moderate
+     - A swap that keeps the mirror's unit counts passes LVS and moves two centroids 0.68 µm.
+     - Open: the mirror script checks its own centroids and fails ``make layout``.
+     - Not built.
+   * - R14
+     - minor
+     - The detector's sd couples 3.7 times as strongly to VDD as sr.
+     - Open: matched tracks for sd and sr.
+     - Not built.
+   * - R15
+     - serious for users
+     - ``make run`` stopped at once in a fresh clone, because it did not build the layouts.
+     - Every make target that simulates builds the layouts first.
+     - tests/test_make.py runs ``make -n`` in a clean copy of the project. Met.

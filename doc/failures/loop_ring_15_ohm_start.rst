@@ -37,6 +37,16 @@ crystal's own rate until the integrator has come back, which undershoots.
 Fix
 ---
 
-None in this state of the design. The floor under the core current and the clamp across R_z
-that are being added to the mirror and the OTA are meant to remove it. The model bench's rows
-model_ring and model_current, and the locked loop_ring, judge it after that change.
+The floor under the core current (about 25 µA) and the clamp across R_z kept the core running but
+not the ring: the model bench still read 39.0 % at tt, 30.6 % at slow_hot and 38.3 % at fast_cold,
+and the least core current sat on the floor. The undershoot comes from windup. With 20 pF the
+integrator reaches the top of the steal range while the envelope is still above the set point, and
+with a 15 Ω crystal the envelope returns only at about the crystal's own rate, so the integrator
+comes back late. Runs of the model at tt, on parameters of an earlier version of the fit with
+C_int scaled, gave 39 % at 20 pF, 20 % at
+30 pF, 0.36 % at 40 pF and none at 60 pF. The circuit at 40 pF read 2.4 % at tt on its own fit, so
+C_int is 50 pF (twenty 2.5 pF tiles), with R_z unchanged, and the zero moves from 47 µs to 118 µs.
+The model bench then read at most 6·10⁻¹² % at all four corners, with the least core current at
+the floor (22.7 µA to 26.2 µA), and regulation_15 at slow_cold went flat from the model's preset
+(envelope rate +0.027 of R1/(2·L1), OTA inputs 0.11 mV apart, 413.7 mV). Figures from ``signoff sim
+signoff/xo26.toml model --corner CORNER`` and ``regulation_15 --corner slow_cold``.

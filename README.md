@@ -167,10 +167,10 @@ The self-test `xo26_selftest` (logic/xo26_selftest.sv) sits beside the macro:
 | Block | File | Ports | Function |
 |---|---|---|---|
 | core | xo26/xo_core.spice | XI XO ILS VSS | M1 (280/0.5 µm), R_LS level shift and R_B gate bias, Ca and Cb as MIM tiles |
-| mirror | xo26/xo_mirror.spice | IREF TM VCTRL IB ILS IDB IOTA IBUF VDD VSS | low-voltage cascode mirror of 10 µA units, 30 units to the core, low-threshold steal device on VCTRL, test-mode cut, bias sinks |
+| mirror | xo26/xo_mirror.spice | IREF TM VCTRL IB ILS IDB IOTA IBUF VDD VSS | low-voltage cascode mirror of 10 µA units, 30 units to the core, steal device (nfet_01v8 over a res_high_po) on VCTRL, a 1 µA floor that the steal device cannot reach, test-mode cut, bias sinks |
 | detector | xo26/xo_detector.spice | XI VDET VREF IDB VDD VSS | AC-coupled source-follower peak detector, replica and resistor-tracking set point |
-| OTA | xo26/xo_ota.spice | INP INN VCTRL IBIAS VDD VSS | five-transistor OTA, PMOS input, R_z in series with C_int (20 pF) |
-| buffer | xo26/xo_buffer.spice | XI CLK IBUF VDD VSS | AC-coupled cascoded NMOS stage starved at 40 µA from IBUF, gate biased from a replica, three inverters to CLK |
+| OTA | xo26/xo_ota.spice | INP INN VCTRL IBIAS VDD VSS | five-transistor OTA, PMOS input, R_z in series with C_int (50 pF), a diode pair across R_z that clips the OTA's step |
+| buffer | xo26/xo_buffer.spice | XI CLK IBUF VDD VSS | four cascoded inverter units at 40 µA from IBUF, each device AC-coupled to XI, the NMOS gate biased from a replica unit and the PMOS gate from the IBUF copy line, an amplitude sense that holds CLK low below about 30 mV at XI, inverters to CLK |
 
 xo26/xo26.spice connects them. The crystal (Butterworth-Van Dyke, L1 9.4 mH, C1 4 fF, R1 60 Ω,
 C0 2 pF) and the board (1 pF across the pins, 2 pF from each pin to VSS) are bench models in
@@ -180,14 +180,18 @@ benches/crystal.spice.
 
 At power-up C_int is at 0 V, so the core gets its full 300 µA. The bias settles within 20 µs, the
 amplitude grows at (Rn − R1)/(2·L1), and the OTA raises VCTRL until the detector and the replica
-balance, near 400 mV at XI. VCTRL then sits near 0.75 V with a 60 Ω crystal and near 0.85 V
-with a 15 Ω one.
+balance, near 400 mV at XI. VCTRL then sits near 0.74 V with a 60 Ω crystal and near 0.82 V to
+0.88 V with a 15 Ω one. The first overshoot on a low-ESR crystal drives VCTRL to the top of the
+steal range for a while, and the floor then leaves the core 23 µA to 26 µA, which holds XI's
+mean and keeps every junction off. The buffer holds CLK low until XI's amplitude passes about
+30 mV, so a crystal that cannot start (too high an ESR, or none) gives no clock and clk_good
+stays low (row dead_clock).
 
 With TM high, two of the three groups of core units are cut at their cascode gates, and the loop
 winds VCTRL down to 0 V. The oscillation then limits itself with a 60 Ω crystal. The clock_tm
 bench starts XI at about 196 mV at slow_hot (the lowest of the four corners), where the envelope
-still grows, so the self-limited level lies above that, and the buffer bench squares XI down to
-70 mV.
+still grows, so the self-limited level lies above that, and the buffer squares XI down to its
+threshold of 30 mV to 33 mV (buffer bench, threshold_mv).
 
 The margin screen is a start from rest with TM high. The tester powers the die up with TM already
 high and reads clk_good 10 ms later. In the model, a die with 110 Ω of test-mode Rn raises
@@ -201,14 +205,16 @@ own time constant, and clk_good stays high for milliseconds.
 | Bench | Runs | Figures |
 |---|---|---|
 | benches/negr.sp | AC probe in place of the motional arm, start-up bias, normal and test mode | rn_ohm, rn_test_ohm |
-| benches/clock.py | the regulation bench's settled state and detector balance, 30 cycles and then 100 judged on the crystal at 1,000 points a cycle; from another corner's state or on the schematic, XI 7 % below it and 150 cycles before the window | xi_peak_mv, xi_rate_share, f_err_ppm, duty_pct (the last two only while sustained) |
-| benches/regulation.py | one closed-loop run at 100 points a cycle from the settled state of the corner (VCTRL, hold node, motional current, XI, ILS and XO means, detector output at balance), 600 cycles to settle and 300 judged, 4,000 to settle at a corner outside the table | xi_peak_mv (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv, vds_crest_mv |
-| model/fit.py (inside the regulation bench) | block runs beside the judged loop: the core's Rn against current and its compression and XI mean against amplitude, the mirror's current against VCTRL in both modes, the detector's transfer and its response to a step of XI's mean, the OTA's gm, range and loop impedance, the buffer's smallest squared amplitude | model parameters (params.json in the run folder) |
-| model/model.py (inside the regulation bench) | the model in Verilator from the thermal level: 10 ms with 60 Ω and 15 Ω crystals, the self-test in the loop, and the margin screen with TM high for dies of 110 Ω and 50 Ω test-mode Rn | model_startup_ms, model_ring_pct, model_xi_peak_mv, model_err_pct, margin_good_clk_good, margin_weak_clk_good |
+| benches/clock.py | the model fitted at the bench's corner and netlist gives the settled state (VCTRL, hold node, motional current, XI, ILS and XO means); XI starts 0.5 % below the model's level, 30 cycles lead into 100 judged on the crystal at 1,000 points a cycle | xi_peak_mv, xi_rate_share, f_err_ppm and duty_pct (the last two only while sustained), model_f_err_ppm, model_f_diff_ppm |
+| benches/regulation.py | one closed-loop run at 100 points a cycle from the model's settled state at the bench's corner and netlist, with the detector balanced from a rest run, 600 cycles to settle and 300 judged | xi_peak_mv (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv, vds_crest_mv, model_startup_ms, model_ring_pct, model_err_pct |
+| model/fit.py (inside the model, regulation and clock benches) | block runs: the core's Rn and load on a grid of currents and amplitudes from in-phase transient runs with the detector and buffer on XI, XI's mean against amplitude, the mirror's current against VCTRL in both modes, the detector's transfer and its steps both ways, the OTA's gm, range, zero-current level and loop impedance, the buffer's smallest squared amplitude | model parameters (params.json in the run folder) |
+| benches/model_bench.py (bench model) | the model in Verilator from the thermal level: 10 ms with 60 Ω and 15 Ω crystals, a step of R1 after the start, the self-test in the loop, the margin screen with TM high for dies of 110 Ω and 50 Ω test-mode Rn and a search for its threshold | model_startup_ms, model_ring_pct, model_least_current_ua, margin_good_clk_good, margin_weak_clk_good, margin_threshold_ohm |
 | selftest run (inside the regulation bench) | the transistor loop from the same state, 560 cycles at 50 points a cycle, with the self-test RTL on CLK through d_cosim and ref_clk at 8 MHz (band scaled to 207 to 209 counts) | selftest_clk_good |
-| regulation_15 (the same script) | a 15 Ω crystal, presets of its own | as regulation |
+| regulation_15 (the same script) | a 15 Ω crystal | as regulation |
+| benches/dead_crystal.sp | a 600 Ω crystal with XI seeded at about 5 mV, 100 µs | clk_edges |
 | benches/powerup.sp | 10 µs supply ramp, motional arm damped to 2 kΩ | settle_us |
 | benches/startup.sp (make startup, outside CI) | the whole macro from a 2.5 mV seed at 60 points a cycle for 0.75 ms, tt and slow_hot; results against the model in doc/startup.rst | t_target_us, peak_mv, settled_mv, overshoot_pct, growth_tau_us |
+| benches/startup_15.sp (make startup_15, outside CI) | the whole macro on a 15 Ω crystal from a 1.55 mV seed at fast_cold, 0.7 ms, with a probe in the core current; results in doc/startup_15.rst | lowest XI and XO, least core current after the first peak, overshoot, settling time |
 | logic/selftest.py | tb_selftest (17 cases on behavioural clocks), tb_model_clock (the model's clock from rest, good and weak die) and the reset test, in Icarus | failures, unknown_outputs |
 | flow/flow.py | the stock OpenROAD flow on sky130hd with slow and fast corners, then OpenSTA on the routed netlist and SPEF at slow and fast Liberty with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 | benches/noise.sp | .noise at the start-up operating point, an estimate, XI and the buffer's input-referred noise | pn_floor_dbc, xi_floor_dbc, buffer_floor_dbc |
@@ -218,8 +224,10 @@ own time constant, and clk_good stays high for milliseconds.
 | benches/detector_set.sp | the detector alone at 300 mV to 600 mV only, for mismatch samples | a_set_mv |
 | benches/core_rn.sp | the core alone at its start-up bias from ideal sources | rn_ohm |
 | benches/mirror_ib.sp | the mirror alone, IB held at 1.1 V, TM low and high | ib_ua, ib_test_ua |
+| benches/mirror.sp | the mirror alone, IB swept, the steal device driven from the supply | ib_floor_ua |
 
-The other block benches (buffer, ota, core, mirror) are listed in the configuration and run with
+The measurements inside the block decks have known-answer tests on stand-in blocks of known
+behaviour (tests/test_block_decks.py). The other block benches (buffer, ota, core) are listed in the configuration and run with
 `signoff sim signoff/xo26.toml BENCH --corner CORNER`. benches/crossings.toml holds five further
 corners that the supply, temperature and process ranges allow, for the same benches outside CI.
 Every whole-macro bench and each block's bench has run at all five on the present design, with
