@@ -40,7 +40,7 @@ startup:
 	signoff sim $(CONFIG) startup_tran --corner slow_hot --out build/run/startup_slow_hot & \
 	wait
 
-# start from rest on a 15 ohm crystal at fast_cold, outside CI (about an hour of one core)
+# start from rest on a 15 ohm crystal at fast_cold, outside CI (about 95 minutes of one core)
 startup_15: layout
 	signoff sim $(CONFIG) startup_15 --corner fast_cold --out build/run/startup_15
 
