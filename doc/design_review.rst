@@ -509,7 +509,10 @@ Figures marked CI come from the CI run named in the README.
        the first overshoot (doc/failures/overshoot_core_cut.rst, loop_ring_15_ohm_start.rst).
      - Rows core_floor (mirror bench, 15 µA to 40 µA), model_current (least core current after
        start-up at least 15 µA, model, 15 Ω and 60 Ω) and loop_ring and model_ring, all in CI.
-       ``make startup_15`` runs the transistor start from rest (doc/startup_15.rst). Met.
+       ``make startup_15`` runs the transistor start from rest (doc/startup_15.rst): the core
+       current stays at or above the floor and XO at VSS, but XI's trough still lies well below
+       its settled trough, because the first overshoot stays. That part is not met and is listed
+       in signoff/pending.
    * - R2
      - serious
      - R1 = 600 Ω with XI kicked to 1.5 mV: the decaying ring was squared down to 0.82 mV, 1,660

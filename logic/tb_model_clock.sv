@@ -10,6 +10,7 @@ module tb_model_clock;
     localparam real HANDSHAKE = 8.0;
 
     real r1_ohm = 60.0;
+    real start_scale = 1.0;
     real rn_scale;
     real stop_us;
     logic tm;
@@ -25,6 +26,7 @@ module tb_model_clock;
     xo26_model model (
         .r1_ohm(r1_ohm),
         .rn_scale(rn_scale),
+        .start_scale(start_scale),
         .tm(tm),
         .clk(clk),
         .amplitude(amplitude),

@@ -135,10 +135,14 @@ module xo26_model (
             $fatal(1, "xo26_model: parameter file lacks grid %s where expected", name);
         grid_x_points[id] = count_x;
         grid_y_points[id] = count_y;
-        for (int i = 0; i < count_x; i++)
-            if ($fscanf(file, "%f", grid_x[id][i]) != 1) $fatal(1, "xo26_model: grid %s lacks its axes", name);
-        for (int j = 0; j < count_y; j++)
-            if ($fscanf(file, "%f", grid_y[id][j]) != 1) $fatal(1, "xo26_model: grid %s lacks its axes", name);
+        for (int i = 0; i < count_x; i++) begin
+            if ($fscanf(file, "%f", x) != 1) $fatal(1, "xo26_model: grid %s lacks its axes", name);
+            grid_x[id][i] = x;
+        end
+        for (int j = 0; j < count_y; j++) begin
+            if ($fscanf(file, "%f", x) != 1) $fatal(1, "xo26_model: grid %s lacks its axes", name);
+            grid_y[id][j] = x;
+        end
         for (int i = 0; i < count_x; i++)
             for (int j = 0; j < count_y; j++) begin
                 if ($fscanf(file, "%f", x) != 1) $fatal(1, "xo26_model: grid %s ends early", name);

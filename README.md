@@ -126,13 +126,14 @@ schematics, and a regulation run takes about twice as long on them.
     make test     # what CI runs: gm/Id tables, unit tests, signoff run on every configuration
     make flow     # the self-test through the OpenROAD flow and STA, alone
     make startup  # the whole macro from rest at tt and slow_hot, outside CI
+    make startup_15  # from rest on a 15 ohm crystal at fast_cold, outside CI
     make plots    # the datasheet's curves from the last sign-off run and make startup
 
-`make run CORNER=slow_hot` runs another corner. On the extracted blocks a regulation run takes
-about 6 minutes at a corner of its preset table (with the model's block runs and the self-test
-run beside it, about 13 minutes of CPU), and about 25 minutes at any other corner or on the
-schematic, where it settles for 4,000 cycles, because its table holds settled states of the
-extracted blocks.
+`make run CORNER=slow_hot` runs another corner; it draws the blocks first, so it works in a fresh
+clone. The regulation bench fits the model at its own corner and netlist, presets the loop at the
+model's settled state and settles 600 cycles before its 300 judged ones, on the extracted blocks,
+on the schematic and at any corner alike. With the self-test run beside it, it takes about
+12 minutes of CPU at one corner, the clock bench about 5.
 `make gmid` regenerates the committed gm/Id tables and their chart, doc/gmid.png.
 
 The project needs ngspice 45 (with its Icarus bridge for d_cosim), the sky130A PDK under
