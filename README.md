@@ -32,73 +32,66 @@ their difference onto C_int and can only steal current from the core branch.
 
 ## Results
 
-Each cell gives the schematic figure and then the extracted one (core, mirror and detector drawn
-and extracted, OTA and buffer as schematics). The extracted figures, the model's and the logic's
-come from the CI run of `signoff run signoff/xo26.toml` at commit f6acb08 on a fresh clone
-(28 min 51 s on 8 cores while `make startup` held two of them), which ended in SIGNOFF PASS on
-all four configurations with the three planted faults caught. The CI run of commit b642c97 gave
-the same figures for every row but the flow's, whose bench could not run under make there
-(doc/failures/flow_under_make.rst).
-Schematic figures come from `signoff sim signoff/xo26.toml BENCH --corner CORNER --schematic` on
-earlier states of the design: those marked A before the OTA's input pair went from l = 1 µm to
-2 µm, those marked B also before the detector's gate resistors were halved (the coupling corner
-moved from 2.7 MHz to 5.4 MHz). Neither change enters the start-up bias of negr, noise and
-powerup. Unmarked schematic figures come from the present design: the clock bench on the
-schematic starts XI 7 % below the extracted blocks' settled level and reads f and duty while the
-envelope grows at 0.56 to 1.15 of R1/(2·L1).
-
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| negr: negative resistance, start-up (Ω) | ≥ 300 | 463.5 B / 446.0 | 382.8 B / 367.2 | 463.5 B / 446.3 | 539.0 B / 523.2 | met on the extracted blocks |
-| negr_mc: lowest of 100 mismatch samples (Ω) | ≥ 180 at slow_hot | | / 354.4 | | | met |
-| negr_test: test mode (Ω) | 90 to 270 | 188.2 B / 178.3 | 144.4 B / 137.0 | 189.8 B / 180.4 | 247.8 B / 234.3 | met |
-| main_tt, main: clock frequency error (ppm) | ± 50 | +8.0 / +4.9 | −2.3 / −7.6 | −2.3 / −7.1 | +27.9 / +19.7 | met |
-| duty: buffered clock (%) | 45 to 55 | 50.7 / 50.6 | 50.9 / 50.9 | 50.9 / 50.7 | 50.8 / 50.5 | met |
-| amplitude: regulated XI peak (mV) | 300 to 600 | 422.3 A / 431.4 | 407.1 A / 416.3 | 405.4 A / 413.2 | 449.1 A / 455.8 | met |
-| idd: supply current, regulated (mA) | ≤ 0.6 at tt | 0.299 A / 0.310 | | | | met |
-| bias_startup: settling after the supply ramp (µs) | ≤ 200 | 11.7 B / 11.9 | 15.2 B / 15.5 | 16.0 B / 16.4 | 8.9 B / 9.1 | met |
-| pn_floor: phase-noise floor at 1 MHz, estimate from .noise, XI and buffer (dBc/Hz) | ≤ −150, stretch | −152.5 B / −152.5 | −151.4 B / −151.4 | −154.3 B / −154.3 | −153.8 B / −153.8 | met, an estimate |
-| tm_clock: test-mode XI cycles without a full CLK pulse | 0 | 0 B / 0 | 0 B / 0 | 0 B / 0 | 0 B / 0 | met |
-| startup: start-up to clk_good from the thermal level (ms, model) | ≤ 3 at slow_hot | 0.51 | 0.58 | 0.51 | 0.44 | met |
-| loop_ring: envelope ringing, worse of 15 Ω and 60 Ω (%, model) | ≤ 2 | 0 | 0 | 0 | 0 | met |
-| model_agree: model against transistor amplitude (%) | ≤ 10 | 0.56 | 0.87 | 0.52 | 0.50 | met |
-| logic_bench: failed checks of the self-test bench | 0 | 0 | | | | met |
-| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
-| flow_drc: routing and antenna violations | 0 | 0 | | | | met |
-| flow_setup: worst setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 6.42 | | | | met |
-| flow_hold: worst hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.099 | | | | met |
-
-The schematic amplitudes (A) came from 4,300-cycle runs of the earlier regulation bench. The
-extracted detector sets the amplitude about 2 % higher than the schematic one. The clock frequency
-on the extracted blocks lies 3 ppm to 8 ppm below the schematic one, in the direction of the
-0.4 pF on XI and 0.5 pF on XO that extraction adds (the met4-over-met3 capacitance under every MIM
-plate). The earlier clock bench, which read both netlists while the envelope grew at up to twice
-R1/(2·L1), had put the extracted frequency 51 ppm above the schematic one at fast_cold. The extracted core reads 2 %
-to 4 % less Rn for the same added capacitance.
-
-Rows of the project's own configuration, extracted or from the model, from the same CI run:
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 1cf21b7 with an
+empty HOME (`signoff run signoff/xo26.toml` and the block configurations), on the extracted core,
+mirror and detector and the OTA and buffer schematics, unless marked as the model's. That run
+ended SIGNOFF PASS on xo_core, xo_mirror and xo_detector and SIGNOFF FAIL on xo26 for one reason
+only: the self-test's model-clock testbench did not compile in Icarus (the model had gained a port
+and a form of `$fscanf` that Icarus refuses), so logic_bench and logic_reset had no value and the
+planted fault selftest_wraps could not be judged. Every other row of xo26 was met. The fix is in
+commit 95834c0, whose self-test bench reports 0 failures and 0 unknown outputs (logic/selftest.py
+run alone).
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| regulation_15: XI peak with a 15 Ω crystal, flat and balanced (mV) | 300 to 600 | 423.0 A / 432.1 | 397.1 B / 417.5 | 393.7 B / 413.7 | 430.4 B / 456.8 |
-| tm_level: test-mode envelope rate at the preset | ≥ 0 | 0.184 | 0.074 | 0.102 | 0.292 |
+| negr: negative resistance, start-up (Ω) | ≥ 300 | 440.0 | 360.9 | 438.0 | 518.4 |
+| negr_mc: 100 mismatch samples (Ω) | ≥ 180 at slow_hot | | 349.4 to 369.6 | | |
+| negr_test: test mode (Ω) | 90 to 270 | 174.5 | 133.7 | 175.2 | 230.0 |
+| main_tt, main: clock frequency error (ppm) | ± 50 | +6.6 | −5.2 | −4.1 | +22.3 |
+| duty: buffered clock (%) | 45 to 55 | 50.3 | 51.1 | 50.9 | 49.9 |
+| amplitude: regulated XI peak (mV) | 300 to 600 | 430.7 | 415.6 | 412.7 | 455.9 |
+| idd: supply current, regulated (mA) | ≤ 0.6 at tt | 0.304 | | | |
+| bias_startup: settling after the supply ramp (µs) | ≤ 200 | 12.0 | 15.6 | 16.6 | 9.2 |
+| pn_floor: phase-noise floor at 1 MHz, estimate from .noise, XI and buffer (dBc/Hz) | ≤ −150, stretch | −155.4 | −154.4 | −157.2 | −156.6 |
+| startup: start-up to clk_good from the thermal level (ms, model) | ≤ 3 at slow_hot | 0.65 | 0.80 | 0.73 | 0.58 |
+| loop_ring: worst ratio of successive envelope extremes, 15 Ω and 60 Ω (%, model) | ≤ 2 | 0 | 0 | 0 | 0 |
+| model_agree: model against transistor amplitude (%) | ≤ 10 | 0.11 | 0.15 | 0.01 | 0.14 |
+| flow_drc, flow_setup, flow_hold: routing violations, worst setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 6.42, 0.099 | | | |
+
+The start-up times at tt, slow_cold and fast_cold come from the model bench, which runs the same
+model; the regulation bench prints the row's figure at slow_hot only. loop_ring now reads the worst
+ratio of successive extremes of the envelope's deviation from its settled level after the start
+and after a step of R1, so a loop that rings fails it, where the earlier reading of the last 2 ms
+did not (design review, R8).
+
+Rows of the project's own configuration, from the same CI run:
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| regulation_15: XI peak with a 15 Ω crystal, flat and balanced (mV) | 300 to 600 | 431.9 | 416.9 | 413.7 | 456.9 |
 | selftest_transistor: clk_good at the end of the co-simulated transistor run | 1 | 1 | 1 | 1 | 1 |
-| margin_good: clk_good 10 ms after a start with TM high, 110 Ω die (model) | 1 | 1 | 1 | 1 | 1 |
-| margin_weak: the same, 50 Ω die (model) | 0 | 0 | 0 | 0 | 0 |
-| negr_test_mc: 30 samples (Ω) | 90 to 270 | | 133.0 to 143.4 | | 226.9 to 247.6 |
+| model_startup: start-up to clk_good (ms, model bench) | ≤ 3 at slow_hot | | 0.80 | | |
+| model_ring: as loop_ring, on the model bench (%) | ≤ 2 | 0 | 0 | 0 | 0 |
+| model_current: least core current after start-up (µA, model) | ≥ 15 | 25.6 | 25.1 | 22.7 | 26.2 |
+| model_frequency: model's f_err less the transistors' (ppm) | ± 10 | +0.17 | −0.78 | −1.38 | −1.60 |
+| margin_good, margin_weak: clk_good 10 ms after a start with TM high, 110 Ω and 50 Ω dies (model) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| tm_clock, tm_level: test-mode XI cycles without a full CLK pulse, envelope rate at the preset | 0, ≥ 0 | 0, 0.162 | 0, 0.049 | 0, 0.070 | 0, 0.270 |
+| dead_clock: CLK edges from a 600 Ω crystal seeded at 5 mV, 100 µs | 0 | 0 | 0 | 0 | 0 |
+| core_floor: core current with the steal device driven from the supply (µA, mirror bench) | 15 to 40 | 25.6 | 24.9 | 22.7 | 26.2 |
+| negr_test_mc: 30 samples (Ω) | 90 to 270 | | 129.4 to 137.7 | | 222.9 to 238.5 |
 | set_point_mc: detector set point, 30 samples (mV) | 300 to 600 | | 387.3 to 449.0 | | 417.1 to 503.3 |
-| duty_mc: buffer duty at 400 mV, 30 samples (%) | 45 to 55 | | | 48.2 to 50.9 | |
+| duty_mc: buffer duty at 400 mV, 30 samples (%) | 45 to 55 | | | 49.8 to 51.3 | |
 
-Block configurations, each with its own DRC, LVS and rows (`signoff run signoff/CELL.toml`, all
-SIGNOFF PASS in the same CI run; schematic figures from `signoff sim ... --schematic`):
+The regulated VCTRL is 0.717 V, 0.694 V, 0.758 V and 0.744 V with a 60 Ω crystal and 0.824 V,
+0.830 V, 0.878 V and 0.825 V with a 15 Ω one (tt, slow_hot, slow_cold, fast_cold). The model's
+frequency error is +6.8, −6.0, −5.5 and +20.7 ppm against the transistors' above. The margin
+screen passes a die above 82.3 Ω to 83.3 Ω of test-mode Rn (model bench, ± 0.5 Ω); the threshold
+moves by 2.8 Ω to 11.3 Ω when the buffer's smallest squared amplitude doubles (fitted at 42.7 mV
+to 46.9 mV) and by −3.8 Ω to −4.7 Ω for a start ten times above the thermal level.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| core_rn: core alone at 300 µA (Ω) | ≥ 300 | 473.8 / 458.5 | 395.5 / 381.1 | 483.1 / 468.2 | 547.6 / 535.5 |
-| mirror_ib: core current, TM low (µA) | 270 to 330 | 302.0 / 302.0 | 300.3 / 300.3 | 294.5 / 294.5 | 303.6 / 303.6 |
-| mirror_ib_test: core current, TM high (µA) | 90 to 110 | 100.7 / 100.7 | 100.1 / 100.1 | 98.2 / 98.2 | 101.2 / 101.2 |
-| set_point: detector alone (mV) | 300 to 600 | / 430.2 | / 415.4 | / 412.7 | / 455.0 |
-| bias_loop_margin, diode_loop_margin (°) | ≥ 45 | / 82.9, 74.9 | / 83.9, 76.7 | / 83.7, 69.0 | / 81.3, 72.4 |
+Block configurations, each with its own DRC, LVS and rows (`signoff run signoff/CELL.toml`), all
+SIGNOFF PASS in the same CI run. The mirror bench gives 297.0, 294.6, 287.2 and 299.1 µA of
+start-up core current and 99.0, 98.2, 95.7 and 99.7 µA in test mode.
 
 ## Layout
 
@@ -114,7 +107,7 @@ one row on the block alone.
 | Block | Area (µm²) | Budget (µm²) | Matching | Picture |
 |---|---|---|---|---|
 | core | 16,718 | 40,000 | M1's 20 fingers in one row in a VSS ring, Ca and Cb tiles placed symmetrically on the XI and XO sides | doc/layout_core.png |
-| mirror | 12,838 | 15,000 | 30 core units and 4 masters of two fingers each in a 5 by 7 common-centroid array, groups A, B and C point-symmetric about the core master, dummies on every edge, cascodes and sinks in rows of their own | doc/layout_mirror.png |
+| mirror | 14,287 | 15,000 | 30 core units and 4 masters of two fingers each in a 5 by 7 common-centroid array, groups A, B and C point-symmetric about the core master, dummies on every edge, cascodes and sinks in rows of their own, the steal device over its resistor and the floor sink beside the branch diode | doc/layout_mirror.png |
 | detector | 8,999 | 20,000 | detector and replica followers ABBA between dummies, set-point and gate resistors ABBA, hold and filter capacitors side by side | doc/layout_detector.png |
 
 Magic extracts every finger as a device of its own, so the extracted netlists are larger than the
