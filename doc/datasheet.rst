@@ -115,10 +115,11 @@ The corners are tt (1.8 V, 27 °C), slow_hot (ss, 1.62 V, 85 °C, high R and C),
 Electrical characteristics
 --------------------------
 
-Every figure below was made by the CI run of ``signoff run signoff/xo26.toml`` at commit f6acb08
-on a fresh clone. The
+Every figure below comes from the CI run of ``.ci/run`` on a clean clone of commit 1cf21b7. The
 source column says whether a figure comes from the extracted layout (core, mirror and detector
-extracted with capacitance, OTA and buffer as schematics), the schematic or the model.
+extracted with capacitance, OTA and buffer as schematics) or the model. The self-test bench's
+figures of that run are missing, because its model-clock testbench did not compile in Icarus; on
+commit 95834c0 the bench reports 0 failed checks and 0 outputs unknown after reset.
 
 .. list-table::
    :header-rows: 1
@@ -133,108 +134,143 @@ extracted with capacitance, OTA and buffer as schematics), the schematic or the 
      - Source
    * - Negative resistance, start-up bias, 26 MHz (Ω)
      - ≥ 300
-     - 446.0
-     - 367.2
-     - 446.3
-     - 523.2
+     - 440.0
+     - 360.9
+     - 438.0
+     - 518.4
      - extracted
    * - Lowest negative resistance of 100 mismatch samples (Ω)
      - ≥ 180
      -
-     - 354.4
+     - 349.4
      -
      -
      - extracted
    * - Negative resistance in test mode (Ω)
      - 90 to 270
-     - 178.3
-     - 137.0
-     - 180.4
-     - 234.3
+     - 174.5
+     - 133.7
+     - 175.2
+     - 230.0
      - extracted
    * - Clock frequency against the crystal at 8 pF (ppm)
      - ± 50
-     - +4.9
-     - −7.6
-     - −7.1
-     - +19.7
+     - +6.6
+     - −5.2
+     - −4.1
+     - +22.3
      - extracted
    * - Duty cycle into 200 fF (%)
      - 45 to 55
-     - 50.6
+     - 50.3
+     - 51.1
      - 50.9
-     - 50.7
-     - 50.5
+     - 49.9
      - extracted
    * - Regulated XI peak, 60 Ω crystal (mV)
      - 300 to 600
-     - 431.4
-     - 416.3
-     - 413.2
-     - 455.8
+     - 430.7
+     - 415.6
+     - 412.7
+     - 455.9
      - extracted
    * - Regulated XI peak, 15 Ω crystal (mV)
      - 300 to 600
-     - 432.1
-     - 417.5
+     - 431.9
+     - 416.9
      - 413.7
-     - 456.8
+     - 456.9
      - extracted
    * - VCTRL in regulation, 60 Ω / 15 Ω (V)
      -
-     - 0.743 / 0.846
-     - 0.745 / 0.885
-     - 0.769 / 0.869
-     - 0.733 / 0.809
+     - 0.717 / 0.824
+     - 0.694 / 0.830
+     - 0.758 / 0.878
+     - 0.744 / 0.825
      - extracted
-   * - Supply current in regulation (mA)
+   * - Supply current in regulation, 60 Ω / 15 Ω (mA)
      - ≤ 0.6 at tt
-     - 0.310
-     - 0.321
-     - 0.315
-     - 0.306
+     - 0.304 / 0.189
+     - 0.314 / 0.187
+     - 0.311 / 0.185
+     - 0.295 / 0.192
+     - extracted
+   * - Core current with VCTRL at the supply, the floor (µA)
+     - 15 to 40
+     - 25.6
+     - 24.9
+     - 22.7
+     - 26.2
      - extracted
    * - Bias settling after a 10 µs supply ramp (µs)
      - ≤ 200
-     - 11.9
-     - 15.5
-     - 16.4
-     - 9.1
+     - 12.0
+     - 15.6
+     - 16.6
+     - 9.2
+     - extracted
+   * - CLK edges from a 600 Ω crystal seeded at 5 mV, 100 µs
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - extracted
    * - Phase-noise floor at 1 MHz, estimate from .noise (dBc/Hz)
      - ≤ −150, stretch
-     - −152.5
-     - −151.4
-     - −154.3
-     - −153.8
+     - −155.4
+     - −154.4
+     - −157.2
+     - −156.6
      - extracted
    * - Start-up to clk_good from the thermal level (ms)
      - ≤ 3 at slow_hot
-     - 0.51
+     - 0.65
+     - 0.80
+     - 0.73
      - 0.58
-     - 0.51
-     - 0.44
      - model
-   * - Amplitude loop ringing, worse of 15 Ω and 60 Ω (%)
+   * - Amplitude loop ringing, worst ratio of successive envelope extremes, 15 Ω and 60 Ω (%)
      - ≤ 2
      - 0
      - 0
      - 0
      - 0
      - model
+   * - Least core current after start-up, 15 Ω and 60 Ω (µA)
+     - ≥ 15
+     - 25.6
+     - 25.1
+     - 22.7
+     - 26.2
+     - model
    * - Regulated XI peak, model (mV) and its difference from the transistors (%)
      - ≤ 10 %
-     - 433.8, 0.56
-     - 420.0, 0.87
-     - 415.4, 0.52
-     - 458.1, 0.50
+     - 430.2, 0.11
+     - 414.9, 0.15
+     - 412.7, 0.01
+     - 455.3, 0.14
      - model
-   * - Margin screen, 110 Ω die: clk_good at (ms); 50 Ω die
-     - high at 10 ms; low
-     - 3.10; low
-     - 3.10; low
-     - 3.17; low
-     - 3.03; low
+   * - Clock frequency error, model (ppm) and its difference from the transistors (ppm)
+     - ± 10
+     - +6.8, +0.2
+     - −6.0, −0.8
+     - −5.5, −1.4
+     - +20.7, −1.6
+     - model
+   * - Margin screen: clk_good 10 ms after a start with TM high, 110 Ω die; 50 Ω die
+     - high; low
+     - high; low
+     - high; low
+     - high; low
+     - high; low
+     - model
+   * - Margin screen threshold in test-mode Rn (Ω)
+     -
+     - 82.3
+     - 82.3
+     - 83.3
+     - 82.3
      - model
    * - Self-test on the transistor clock: clk_good at the end
      - high
@@ -243,15 +279,7 @@ extracted with capacitance, OTA and buffer as schematics), the schematic or the 
      - high
      - high
      - extracted, RTL
-   * - Self-test bench failures; outputs unknown after reset
-     - 0; 0
-     - 0; 0
-     -
-     -
-     -
-     - RTL
-   * - Self-test routing violations; worst setup and hold slack at slow and fast Liberty with a
-       5 % derate (ns)
+   * - Self-test routing violations; worst setup and hold slack at slow and fast Liberty with a 5 % derate (ns)
      - 0; ≥ 0; ≥ 0
      - 0; 6.42; 0.099
      -
@@ -259,14 +287,19 @@ extracted with capacitance, OTA and buffer as schematics), the schematic or the 
      -
      - flow
 
-Mismatch over 30 fixed-seed samples: test-mode Rn 133.0 Ω to 143.4 Ω at slow_hot and 226.9 Ω to
-247.6 Ω at fast_cold, the detector's set point 387.3 mV to 449.0 mV at slow_hot and 417.1 mV to
-503.3 mV at fast_cold, and duty 48.2 % to 50.9 % at slow_cold, all extracted. At the five crossings
-of process, supply and temperature the regulated XI peak lay between 413.4 mV and 449.4 mV (runs on
-commit d42a6b0, design review, Crossings).
+Mismatch over 30 fixed-seed samples: test-mode Rn 129.4 Ω to 137.7 Ω at slow_hot and 222.9 Ω to
+238.5 Ω at fast_cold, the detector's set point 387.3 mV to 449.0 mV at slow_hot and 417.1 mV to
+503.3 mV at fast_cold, and duty 49.8 % to 51.3 % at slow_cold, all extracted. The crossings of
+process, supply and temperature were run on an earlier state of the design (commit d42a6b0, design
+review, Crossings) and not again on the changed mirror, OTA and buffer.
+
+The margin screen's threshold rests on the model's start from the thermal level and on the
+buffer's smallest squared amplitude, fitted at 42.7 mV to 46.9 mV of XI. Doubling that amplitude
+raises the threshold by 2.8 Ω to 11.3 Ω, and a start ten times above the thermal level lowers it by
+3.8 Ω to 4.7 Ω (model bench, resolution 0.5 Ω).
 
 The self-test occupies 6,127 µm² on sky130_fd_sc_hd (215 cells, 44 flops). The drawn blocks take
-16,718 µm² (core), 12,838 µm² (mirror) and 8,999 µm² (detector).
+16,718 µm² (core), 14,287 µm² (mirror) and 8,999 µm² (detector).
 
 Modes
 -----
@@ -285,8 +318,8 @@ to 0.88 V with a 15 Ω one, where the steal device leaves just the current that 
 
 **Test mode and the margin screen.** With TM high, two of the three groups of core units are cut,
 the loop winds VCTRL down to 0 V, and the oscillation limits itself. The screen is a start from
-rest with TM already high and a read of clk_good 10 ms later. A die whose test-mode Rn is 110 Ω
-passes, at about 3.1 ms in the model, and one with 50 Ω never starts. Raising TM while the
+rest with TM already high and a read of clk_good 10 ms later. In the model a die passes above
+82.3 Ω to 83.3 Ω of test-mode Rn and one with 50 Ω never starts. Raising TM while the
 oscillator runs is not a screen, because a weak die's amplitude decays only at the crystal's own
 rate and clk_good stays high for milliseconds.
 
@@ -316,7 +349,7 @@ Curves
 .. figure:: rn_current.png
 
    Small-signal Rn of the extracted core against core current, in the start-up bias, from the model
-   fit of the CI run named above.
+   fit of the CI run of commit f6acb08, before the changes to the mirror, the OTA and the buffer.
 
 .. figure:: startup_envelope.png
 
@@ -326,13 +359,15 @@ Curves
 
 .. figure:: amplitude_corners.png
 
-   Regulated XI peak on transistors at the four corners (CI run) and the five crossings (crossing
-   runs on commit d42a6b0).
+   Regulated XI peak on transistors at the four corners (CI run of commit f6acb08) and the five
+   crossings (crossing runs on commit d42a6b0), before the changes to the mirror, the OTA and the
+   buffer. The present figures are in the table above.
 
 .. figure:: noise_floor.png
 
    Phase-noise floor at 1 MHz offset, an estimate from .noise: XI, the buffer's input-referred
-   noise, and their sum.
+   noise, and their sum, from the CI run of commit f6acb08 with the earlier buffer. The present
+   inverter buffer gives −154.4 dBc/Hz to −157.2 dBc/Hz (table above).
 
 .. figure:: layout_core.png
 
