@@ -414,9 +414,11 @@ negr_mc row (100 samples at slow_hot) gave 354.4 Ω to 377.9 Ω there.
 Model and self-test
 -------------------
 
-The regulation bench fits the model at each corner from block runs of the extracted core, mirror
-and detector and the OTA and buffer schematics, and runs it beside the judged transistor loop.
-Figures from the CI run of commit f6acb08.
+This section records the model as it first landed. The regulation bench fitted the model at each
+corner from block runs of the extracted core, mirror and detector and the OTA and buffer
+schematics, and ran it beside the judged transistor loop. Figures from the CI run of commit
+f6acb08. The model has since been refitted from in-phase transient runs and given a bench of its
+own (R5 to R9 below); its present figures are in the README.
 
 .. list-table::
    :header-rows: 1
