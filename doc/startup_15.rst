@@ -60,3 +60,7 @@ zero, and the loop returns to 455.9 mV and settles by 597 µs. XO touches VSS (�
 below its settled trough (−0.37 V, against −0.42 V before), so the aim of a few tens of mV is not
 met. The first overshoot sets it: XI's mean falls about as far as the amplitude rises, and the
 floor does not change the overshoot (see the note on the core cut by the first overshoot).
+
+The run above was made before C_int went from 20 pF to 50 pF and before the inverter buffer. A run
+of ``make startup_15`` on the present design (commit 95834c0) was started and stopped unfinished
+after 88 minutes of CPU, so its figures are not recorded here.

@@ -40,7 +40,7 @@ only: the self-test's model-clock testbench did not compile in Icarus (the model
 and a form of `$fscanf` that Icarus refuses), so logic_bench and logic_reset had no value and the
 planted fault selftest_wraps could not be judged. Every other row of xo26 was met. The fix is in
 commit 95834c0, whose self-test bench reports 0 failures and 0 unknown outputs (logic/selftest.py
-run alone).
+run alone), and 2 failures on a copy with the planted counter wrap.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
