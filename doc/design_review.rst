@@ -606,3 +606,41 @@ Figures marked CI come from the CI run named in the README.
      - ``make run`` stopped at once in a fresh clone, because it did not build the layouts.
      - Every make target that simulates builds the layouts first.
      - tests/test_make.py runs ``make -n`` in a clean copy of the project. Met.
+
+Findings of the review of the trim and enable plan
+--------------------------------------------------
+
+The trim array and the enable are not built yet, so these findings have no run. Each is open and
+is covered when the trim and enable are added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 56 30
+
+   * - Finding
+     - Severity
+     - Failing case and fix
+     - Covered by, and status
+   * - P1
+     - serious
+     - 7.3 pF over 127 steps puts code 64 at −6.6 ppm; ±35 ppm would break the step row. Range of
+       ±20 ppm, about 7.3 pF a pin, default code near 52.
+     - trim range and step rows. Not built.
+   * - P2
+     - serious
+     - A 10 kΩ to 20 kΩ keeper sits inside the bits' reactances and costs Rn. Off plates held near
+       mid-supply through at least 5 MΩ, R·ω·C ≤ 0.005 on.
+     - Rn with the array at every code. Not built.
+   * - P3
+     - serious
+     - TM at the register's code moves test-mode Rn by 1.38 times. TM forces the default code.
+     - negr_test at codes 0 and 127. Not built.
+   * - P4
+     - serious
+     - A boost decoded from b6 and b5 leaves code 95 at 299 Ω. Decode from b6 to b4.
+     - negr on both sides of each boost step. Not built.
+   * - P5
+     - serious
+     - Regulation runs at codes 0 and 127 at four corners would take CI past 30 minutes. The code
+       sweep runs on the model, with one transistor run per code at tt.
+     - CI time. Not built.
