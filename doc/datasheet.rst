@@ -37,7 +37,9 @@ Design
    * - buffer
      - Four cascoded inverter units at 40 µA from IBUF, each device AC-coupled to XI, the NMOS
        gate biased from a replica unit and the PMOS gate from the IBUF copy line, then inverters
-       into 200 fF. An amplitude sense holds CLK low while XI's amplitude is below about 30 mV.
+       into 200 fF. Once the bias has settled, an amplitude sense holds CLK low while XI's
+       amplitude is below about 30 mV; while the bias comes up, CLK can give one or two pulses
+       (Integration).
    * - self-test
      - xo26_selftest on sky130_fd_sc_hd: an 11-bit saturating edge counter in the clk_xo domain,
        windows of 64 ref_clk cycles, a two-flop synchroniser each way and a toggle handshake.
@@ -308,7 +310,8 @@ Modes
 300 µA and the amplitude grows from the thermal level with a time constant of 2·L1/(Rn − R1),
 about 60 µs at slow_hot. The clock starts when XI's amplitude passes the buffer's threshold of
 30 mV to 33 mV (buffer bench), well before the amplitude reaches its set point, and clk_good rises
-at the end of the first whole window after that. A crystal that cannot start leaves CLK low.
+at the end of the first whole window after that. A crystal that cannot start leaves CLK low once
+the bias has settled; while the bias comes up, CLK can give one or two pulses (Integration).
 On a low-ESR crystal the first overshoot drives VCTRL to the top of the steal range, and the floor
 holds the core near 25 µA until the envelope returns to the set point.
 
@@ -340,8 +343,15 @@ reads on every die. Keep XI short and guarded by VSS, because the detector and t
 directly. IREF must be a 10 µA sink with at least 10 MΩ of output resistance; with IREF open the core
 stays dead and clk_good stays low. TM is a logic input referred to VDD and must be held low in
 operation. The self-test needs ref_clk at 1 MHz from the tester and a reset pulse at power-up; its
-verdict is ready one to two self-test periods (72 µs each) after the clock starts. With no
-crystal, a crystal that cannot start or IREF open, CLK stays low and so does clk_good.
+verdict is ready one to two self-test periods (72 µs each) after the clock starts. While the bias
+comes up (during the supply ramp, just after a ramp of about 1 µs, or when IREF is applied to a
+powered macro), CLK can give one or two pulses. After that it stays low until XI's amplitude
+passes about 30 mV, so no crystal, a crystal that cannot start or IREF open gives no clock, and
+clk_good stays low. A clock switch or a clock-present detector on CLK must therefore not take
+one or two pulses for a clock; clk_good, where ref_clk runs, ignores them. The pulses were seen in
+transient runs outside CI on commit 30383dd (whole macro, no crystal motion, every node from 0 V;
+the 1 µs ramp at tt, slow_hot, slow_cold, fast_cold and crossings); the dead_clock row starts from
+the settled bias.
 
 Curves
 ------

@@ -488,7 +488,7 @@ Findings of the review of the built design
 A third review simulated failure modes of the design that met the specification (commit 9bac372),
 read and extracted the three drawn blocks, and ran the model outside the regulation bench. R1 to
 R9 are circuit and model faults, R10 to R14 layout faults, R15 the first command of a new user.
-Figures marked CI come from the CI run named in the README.
+R16 came from later power-up runs. Figures marked CI come from the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -519,8 +519,8 @@ Figures marked CI come from the CI run named in the README.
      - serious
      - R1 = 600 Ω with XI kicked to 1.5 mV: the decaying ring was squared down to 0.82 mV, 1,660
        edges in each 64 µs window, inside clk_good's band.
-     - The buffer senses its own input swing and holds CLK low below 30 mV to 33 mV at XI
-       (doc/failures/buffer_dead_crystal_clock.rst).
+     - The buffer senses its own input swing and, once the bias has settled, holds CLK low below
+       30 mV to 33 mV at XI (doc/failures/buffer_dead_crystal_clock.rst).
      - Row dead_clock (600 Ω crystal, XI at 5 mV, 100 µs: no CLK edge), every corner, CI. The
        buffer bench prints threshold_mv. Met.
    * - R3
@@ -606,6 +606,12 @@ Figures marked CI come from the CI run named in the README.
      - ``make run`` stopped at once in a fresh clone, because it did not build the layouts.
      - Every make target that simulates builds the layouts first.
      - tests/test_make.py runs ``make -n`` in a clean copy of the project. Met.
+   * - R16
+     - minor
+     - No crystal motion, nodes from 0 V: CLK gives one or two pulses while the bias comes up
+       (runs outside CI, commit 30383dd).
+     - None; the sense reads the bias transient as swing.
+     - Datasheet and README say so; circuit unchanged.
 
 Findings of the review of the trim and enable plan
 --------------------------------------------------

@@ -164,7 +164,7 @@ The self-test `xo26_selftest` (logic/xo26_selftest.sv) sits beside the macro:
 | mirror | xo26/xo_mirror.spice | IREF TM VCTRL IB ILS IDB IOTA IBUF VDD VSS | low-voltage cascode mirror of 10 µA units, 30 units to the core, steal device (nfet_01v8 over a res_high_po) on VCTRL, a 1 µA floor that the steal device cannot reach, test-mode cut, bias sinks |
 | detector | xo26/xo_detector.spice | XI VDET VREF IDB VDD VSS | AC-coupled source-follower peak detector, replica and resistor-tracking set point |
 | OTA | xo26/xo_ota.spice | INP INN VCTRL IBIAS VDD VSS | five-transistor OTA, PMOS input, R_z in series with C_int (50 pF), a diode pair across R_z that clips the OTA's step |
-| buffer | xo26/xo_buffer.spice | XI CLK IBUF VDD VSS | four cascoded inverter units at 40 µA from IBUF, each device AC-coupled to XI, the NMOS gate biased from a replica unit and the PMOS gate from the IBUF copy line, an amplitude sense that holds CLK low below about 30 mV at XI, inverters to CLK |
+| buffer | xo26/xo_buffer.spice | XI CLK IBUF VDD VSS | four cascoded inverter units at 40 µA from IBUF, each device AC-coupled to XI, the NMOS gate biased from a replica unit and the PMOS gate from the IBUF copy line, an amplitude sense that, once the bias has settled, holds CLK low below about 30 mV at XI, inverters to CLK |
 
 xo26/xo26.spice connects them. The crystal (Butterworth-Van Dyke, L1 9.4 mH, C1 4 fF, R1 60 Ω,
 C0 2 pF) and the board (1 pF across the pins, 2 pF from each pin to VSS) are bench models in
@@ -177,9 +177,13 @@ amplitude grows at (Rn − R1)/(2·L1), and the OTA raises VCTRL until the detec
 balance, near 400 mV at XI. VCTRL then sits near 0.74 V with a 60 Ω crystal and near 0.82 V to
 0.88 V with a 15 Ω one. The first overshoot on a low-ESR crystal drives VCTRL to the top of the
 steal range for a while, and the floor then leaves the core 23 µA to 26 µA, which holds XI's
-mean and keeps every junction off. The buffer holds CLK low until XI's amplitude passes about
-30 mV, so a crystal that cannot start (too high an ESR, or none) gives no clock and clk_good
-stays low (row dead_clock).
+mean and keeps every junction off. While the bias comes up (during the supply ramp, just after a
+ramp of about 1 µs, or when IREF is applied to a powered macro), CLK can give one or two pulses
+(transient runs outside CI on commit 30383dd, no crystal motion, every node from 0 V). After that
+the buffer holds CLK low until XI's amplitude passes about 30 mV, so a crystal that cannot start
+(too high an ESR, or none) or IREF open gives no clock, and clk_good stays low (row dead_clock,
+from the settled bias). A clock switch or a clock-present detector on CLK must therefore not take
+one or two pulses for a clock.
 
 With TM high, two of the three groups of core units are cut at their cascode gates, and the loop
 winds VCTRL down to 0 V. The oscillation then limits itself with a 60 Ω crystal. The clock_tm
