@@ -20,8 +20,11 @@ xboard xi xo 0 board
 * .ic rather than uic keeps the operating point solved around it
 .ic v(xdut.vctrl)=0 v(xdut.xota.hold)=0
 
-* 200 points a cycle, 300 cycles to settle the dc bias, 300 judged
-.tran 0.1926n 23.112u 11.556u 0.1926n
+* klu matrix solver
+.options klu
+
+* 100 points a cycle, 300 cycles to settle the dc bias, 300 judged
+.tran 0.3852n 23.112u 11.556u 0.3852n
 
 .control
 set wr_singlescale

@@ -16,6 +16,9 @@ cclk clk 0 200f
 xcrystal xi xo crystal r1=600 i0=16.4u
 xboard xi xo 0 board
 
+* klu matrix solver
+.options klu
+
 * 50 points a cycle for 100 us
 .tran 0.7692n 100u 0 0.7692n
 

@@ -1,5 +1,5 @@
-"""The real-number model alone: fitted from block runs at the corner, then start-up, ringing,
-least core current and the margin screen."""
+"""The real-number model alone: fitted from block runs at the corner, then start-up, ringing and
+least core current."""
 
 import os
 import sys
@@ -17,7 +17,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
     params = fit.fit(folder / "fit", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                      float(os.environ["SIGNOFF_VDD"]), temp, os.environ.get("SIGNOFF_CORNER", ""))
-    out, _ = model.run(params, folder / "model", margin=True)
+    out, _ = model.run(params, folder / "model")
     model.report(out)
 
 

@@ -15,6 +15,9 @@ cclk clk 0 200f
 xcrystal xi xo crystal r1=2k i0=0
 xboard xi xo 0 board
 
+* klu matrix solver
+.options klu
+
 * the bias settles within 20 us of the ramp at every corner; the post script refuses a record
 * whose last tenth still moves by more than 2.5 mV
 .tran 2n 110u 0 2n

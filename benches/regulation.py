@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import model  # noqa: E402
 
-POINTS_PER_CYCLE = 100
+POINTS_PER_CYCLE = 50  # the loop holds the amplitude: 100 points a cycle read it at most 0.11 % higher
 SETTLE_CYCLES = 600
 WINDOW_CYCLES = 300
 FLAT_SHARE = 0.05
@@ -75,7 +75,8 @@ def circuit(header, netlist, vdd, r1, motional):
 {top_level()}
 .include "{ROOT / 'benches/crystal.spice'}"
 
-.options num_threads=1
+* klu matrix solver, 10 % to 25 % faster than the default on the whole macro
+.options num_threads=1 klu
 
 vdd vdd 0 {vdd}
 iref iref 0 10u
@@ -173,7 +174,8 @@ def cosim_deck(header, netlist, vdd, data, r1, motional, initial):
     """The loop from the same state with the self-test on CLK, in a run of its own.
 
     Every digital event is a breakpoint, after which ngspice takes a backward-Euler step that
-    damps the crystal, so the judged loop runs without the logic.
+    damps the crystal, so the judged loop runs without the logic. XSPICE devices also lower
+    trtol to 1, which takes about twice the steps, so xtrtol keeps the default of the judged loop.
     """
     period = 1 / xm.load_freq()
     step = period / SELFTEST_POINTS
@@ -183,6 +185,7 @@ def cosim_deck(header, netlist, vdd, data, r1, motional, initial):
 .tran {step:.4e} {SELFTEST_CYCLES * period:.6e} 0 {step:.4e}
 
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk_good)
@@ -228,31 +231,39 @@ def analyse(path, r1=R1):
     return figures
 
 
-def report(figures):
+def report(figures, suffix=""):
     for name in ("xi_rate_share", "xi_amplitude_mv", "ota_balance_mv", "vctrl_v", "hold_v", "idd_ma",
                  "vds_crest_mv", "xi_mean_v", "xo_mean_v", "ils_mean_v"):
-        print(f"{name} = {figures[name]:.5g}")
+        print(f"{name}{suffix} = {figures[name]:.5g}")
     if figures["flat"] and figures["balanced"]:
-        print(f"xi_peak_mv = {figures['xi_amplitude_mv']:.5g}")
+        print(f"xi_peak_mv{suffix} = {figures['xi_amplitude_mv']:.5g}")
         return
     reasons = []
     if not figures["flat"]:
         reasons.append(f"envelope rate {figures['xi_rate_share']:+.3f} of R1/(2*L1), limit {FLAT_SHARE}")
     if not figures["balanced"]:
         reasons.append(f"OTA inputs {figures['ota_balance_mv']:+.2f} mV apart, limit {BALANCE_MV}")
-    print("not regulated: " + "; ".join(reasons))
+    crystal = f" ({suffix[1:]} ohm)" if suffix else ""
+    print(f"not regulated{crystal}: " + "; ".join(reasons))
 
 
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--r1", type=float, default=R1, help="motional resistance of the crystal, ohm")
+    parser.add_argument("--r1", type=float, nargs="+", default=[R1],
+                        help="motional resistance of each crystal whose loop is judged, ohm; figures of all but "
+                             "the first carry the suffix _R1")
     parser.add_argument("--hold", type=float, help="VCTRL and hold node preset, V (default: the model's)")
     parser.add_argument("--settle", type=int, help=f"cycles before the judged window (default: {SETTLE_CYCLES})")
     parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE, help="time steps a cycle")
     parser.add_argument("--model", action="store_true", help="print the model's figures beside the transistors'")
+    parser.add_argument("--margin", action="store_true", help="run the model's margin screen as well")
     parser.add_argument("--selftest", action="store_true", help="co-simulate the self-test logic on CLK")
     options = parser.parse_args(argv)
-    if (options.r1 <= 0 or (options.settle is not None and options.settle < 0)
+    if options.margin and not options.model:
+        parser.error("--margin needs --model")
+    if len(set(options.r1)) < len(options.r1):
+        parser.error("each crystal is judged once")
+    if (min(options.r1) <= 0 or (options.settle is not None and options.settle < 0)
             or (options.hold is not None and not 0 <= options.hold <= 2) or options.points < 50):
         parser.error("r1 must be positive, settle not negative, hold between 0 and 2 V and points at least 50")
     return options
@@ -265,59 +276,76 @@ def run_setting():
             os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CORNER", ""), temp)
 
 
-def model_start(folder, header, netlist, vdd, temp, corner, crystals):
+def model_start(folder, header, netlist, vdd, temp, corner, crystals, margin=False):
     """Parameters fitted at this corner and netlist, the model's figures and its loop runs by crystal."""
     params = fit.fit(folder / "fit", header, netlist, vdd, temp, corner)
-    out, runs = model.run(params, folder / "model", crystals)
+    out, runs = model.run(params, folder / "model", crystals, margin=margin)
     return params, out, runs
 
 
-def settled_start(folder, header, netlist, vdd, r1, params, runs, hold=None, settle=None, amplitude_share=1.0):
+def settled_start(folder, header, netlist, vdd, r1, params, runs, hold=None, settle=None, amplitude_share=1.0,
+                  rest="rest"):
     """The preset state and the initial conditions of a run, with the detector balanced from a rest run."""
     state = preset(model.settled_state(params, runs[r1], amplitude_share), hold, settle)
-    (folder / "rest.sp").write_text(rest_deck(header, netlist, vdd, r1))
-    ngspice(folder, "rest")
+    (folder / f"{rest}.sp").write_text(rest_deck(header, netlist, vdd, r1))
+    ngspice(folder, rest)
     initial = {"v(xdut.vctrl)": state["hold"], HOLD_NODE: state["hold"], **state["means"],
-               **detector_preset((folder / "rest.log").read_text())}
+               **detector_preset((folder / f"{rest}.log").read_text())}
     print(f"preset from the model: XI {1e3 * state['amplitude']:.1f} mV, hold node {state['hold']:.4f} V, "
           f"motional current {1e3 * state['motional']:.4f} mA, XI, ILS and XO means "
           + ", ".join(f"{value:.4f}" for value in state["means"].values()) + " V")
     return state, initial
 
 
+def suffix(r1, first):
+    """Figure suffix of a crystal's loop: none for the first, _15 for 15 ohm."""
+    return "" if r1 == first else f"_{r1:g}"
+
+
+def model_suffix(r1):
+    """The model names its 60 ohm figures bare and the others by their resistance."""
+    return "" if r1 == 60.0 else f"_{r1:g}"
+
+
 def main(argv=None):
     options = arguments(argv)
     folder, vdd, header, netlist, corner, temp = run_setting()
-    crystals = sorted(set(model.CRYSTALS) | {options.r1}) if options.model else [options.r1]
-    params, model_figures, runs = model_start(folder, header, netlist, vdd, temp, corner, crystals)
-    state, initial = settled_start(folder, header, netlist, vdd, options.r1, params, runs, options.hold,
-                                   options.settle)
-    print(f"{state['settle']} cycles to settle")
-    path = folder / "regulation.txt"
-    deck = loop_deck(header, netlist, vdd, path, options.r1, state["settle"], options.points,
-                     state["motional"], initial)
-    (folder / "regulation.sp").write_text(deck)
-    if options.selftest:
-        compile_selftest(folder)
-        (folder / "selftest.sp").write_text(cosim_deck(header, netlist, vdd, folder / "selftest.txt", options.r1,
-                                                       state["motional"], initial))
+    first = options.r1[0]
+    crystals = sorted(set(model.CRYSTALS) | set(options.r1)) if options.model else sorted(options.r1)
+    params, model_figures, model_runs = model_start(folder, header, netlist, vdd, temp, corner, crystals,
+                                                    options.margin)
 
-    # the co-simulation runs beside the judged loop, which does not need it
-    runs = {"regulation": start(folder, "regulation")}
-    if options.selftest:
-        runs["selftest"] = start(folder, "selftest")
+    # one loop a crystal from the model's settled state, and the self-test beside the first
+    decks = {}
+    for r1 in options.r1:
+        tag = suffix(r1, first)
+        state, initial = settled_start(folder, header, netlist, vdd, r1, params, model_runs, options.hold,
+                                       options.settle, rest=f"rest{tag}")
+        print(f"{r1:g} ohm: {state['settle']} cycles to settle")
+        decks[f"regulation{tag}"] = loop_deck(header, netlist, vdd, folder / f"regulation{tag}.txt", r1,
+                                              state["settle"], options.points, state["motional"], initial)
+        if options.selftest and r1 == first:
+            compile_selftest(folder)
+            decks["selftest"] = cosim_deck(header, netlist, vdd, folder / "selftest.txt", r1, state["motional"],
+                                           initial)
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+    runs = {name: start(folder, name) for name in decks}
     for name, run in runs.items():
         finish(run, folder, name)
 
-    figures = analyse(path, options.r1)
-    report(figures)
+    for r1 in options.r1:
+        tag = suffix(r1, first)
+        figures = analyse(folder / f"regulation{tag}.txt", r1)
+        report(figures, tag)
+        key = f"model_xi_peak_mv{model_suffix(r1)}"
+        if options.model and figures["flat"] and figures["balanced"] and key in model_figures:
+            error = 100 * abs(model_figures[key] / figures["xi_amplitude_mv"] - 1)
+            print(f"model_err_pct{tag} = {error:.4g}")
     if options.selftest:
         print(f"selftest_clk_good = {clk_good_at_end(folder / 'selftest.txt', vdd)}")
     if options.model:
         model.report(model_figures)
-        if figures["flat"] and figures["balanced"] and "model_xi_peak_mv" in model_figures:
-            error = 100 * abs(model_figures["model_xi_peak_mv"] / figures["xi_amplitude_mv"] - 1)
-            print(f"model_err_pct = {error:.4g}")
 
 
 if __name__ == "__main__":

@@ -298,7 +298,7 @@ review, Crossings) and not again on the changed mirror, OTA and buffer.
 The margin screen's threshold rests on the model's start from the thermal level and on the
 buffer's smallest squared amplitude, fitted at 42.7 mV to 46.9 mV of XI. Doubling that amplitude
 raises the threshold by 2.8 Ω to 11.3 Ω, and a start ten times above the thermal level lowers it by
-3.8 Ω to 4.7 Ω (model bench, resolution 0.5 Ω).
+3.8 Ω to 4.7 Ω (model in the regulation bench, resolution 0.5 Ω).
 
 The self-test occupies 6,127 µm² on sky130_fd_sc_hd (215 cells, 44 flops). The drawn blocks take
 16,718 µm² (core), 14,287 µm² (mirror) and 8,999 µm² (detector).

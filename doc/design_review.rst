@@ -510,7 +510,7 @@ R16 came from later power-up runs. Figures marked CI come from the CI run named 
        20 pF to 50 pF, so that the integrator no longer winds to the top of the steal range during
        the first overshoot (doc/failures/overshoot_core_cut.rst, loop_ring_15_ohm_start.rst).
      - Rows core_floor (mirror bench, 15 µA to 40 µA), model_current (least core current after
-       start-up at least 15 µA, model, 15 Ω and 60 Ω) and loop_ring and model_ring, all in CI.
+       start-up at least 15 µA, model, 15 Ω and 60 Ω) and loop_ring, all in CI.
        ``make startup_15`` runs the transistor start from rest (doc/startup_15.rst): the core
        current stays at or above the floor and XO at VSS, but XI's trough still lies well below
        its settled trough, because the first overshoot stays. That part is not met and is listed
@@ -563,15 +563,15 @@ R16 came from later power-up runs. Figures marked CI come from the CI run named 
      - loop_ring is the worst ratio of successive extremes of the envelope's deviation from its
        settled level, after start-up and after a step of R1, with 15 Ω and 60 Ω crystals. The
        peak follower is one-sided (fast attack, droop from the bleed current).
-     - loop_ring and model_ring, CI; tests/test_model.py reads a ringing trace of known ratio, and
+     - loop_ring, CI; tests/test_model.py reads a ringing trace of known ratio, and
        the model with R_z cut to 1/30 reads 77 % to 80 %. The new figure found R1's ring after
        the 15 Ω start (38 % at tt), which the larger C_int removed. Met.
    * - R9
      - moderate
      - The margin screen's threshold rested on the buffer grid's 1 mV floor and was stated
        nowhere.
-     - The model's smallest squared amplitude is fitted from the buffer, and the model bench
-       finds the screen's threshold in Ω of test-mode Rn.
+     - The model's smallest squared amplitude is fitted from the buffer, and the model in the
+       regulation bench finds the screen's threshold in Ω of test-mode Rn.
      - margin_good and margin_weak, CI; threshold and sensitivity in the datasheet. Met.
    * - R10
      - serious

@@ -101,9 +101,28 @@ def test_rate_share_follows_crystal(tmp_path):
 
 def test_arguments():
     options = regulation.arguments(["--r1", "15", "--hold", "0.93", "--settle", "6000", "--points", "100"])
-    assert (options.r1, options.hold, options.settle, options.points) == (15.0, 0.93, 6000, 100)
+    assert (options.r1, options.hold, options.settle, options.points) == ([15.0], 0.93, 6000, 100)
     defaults = regulation.arguments([])
-    assert (defaults.r1, defaults.hold, defaults.settle) == (regulation.R1, None, None)
+    assert (defaults.r1, defaults.hold, defaults.settle, defaults.margin) == ([regulation.R1], None, None, False)
+    both = regulation.arguments(["--r1", "60", "15", "--model", "--margin"])
+    assert both.r1 == [60.0, 15.0] and both.margin
+
+
+def test_suffixes():
+    # the first crystal's figures are bare; the model names its 60 ohm figures bare whatever comes first
+    assert [regulation.suffix(r1, 60.0) for r1 in (60.0, 15.0, 22.5)] == ["", "_15", "_22.5"]
+    assert regulation.suffix(60.0, 15.0) == "_60"
+    assert [regulation.model_suffix(r1) for r1 in (60.0, 15.0)] == ["", "_15"]
+
+
+def test_report_suffix(tmp_path, capsys):
+    regulation.report(regulation.analyse(window(tmp_path / "w.txt", 0.0, 0.3)), "_15")
+    printed = capsys.readouterr().out
+    assert "xi_peak_mv_15 = 400" in printed and "ota_balance_mv_15 = 0.3" in printed
+    assert "\nxi_peak_mv =" not in "\n" + printed
+    regulation.report(regulation.analyse(window(tmp_path / "d.txt", -1.0, 0.0)), "_15")
+    printed = capsys.readouterr().out
+    assert "not regulated (15 ohm): envelope rate -1.000" in printed and "xi_peak_mv_15" not in printed
 
 
 STATE = {"amplitude_v": 0.4303, "vctrl_v": 0.7446, "current_a": 162e-6, "xi_mean_v": 0.2968,
@@ -150,7 +169,8 @@ def test_detector_preset_bad_log_fails(log):
         regulation.detector_preset(log)
 
 
-@pytest.mark.parametrize("argv", [["--r1", "fifteen"], ["--r1", "-15"], ["--settle", "-1"], ["--hold", "5"], ["--points", "10"]])
+@pytest.mark.parametrize("argv", [["--r1", "fifteen"], ["--r1", "-15"], ["--r1", "60", "-15"], ["--r1", "15", "15"],
+                                  ["--r1"], ["--margin"], ["--settle", "-1"], ["--hold", "5"], ["--points", "10"]])
 def test_bad_arguments_fail(argv):
     with pytest.raises(SystemExit):
         regulation.arguments(argv)

@@ -204,11 +204,10 @@ own time constant, and clk_good stays high for milliseconds.
 |---|---|---|
 | benches/negr.sp | AC probe in place of the motional arm, start-up bias, normal and test mode | rn_ohm, rn_test_ohm |
 | benches/clock.py | the model fitted at the bench's corner and netlist gives the settled state (VCTRL, hold node, motional current, XI, ILS and XO means); XI starts 0.5 % below the model's level, 30 cycles lead into 100 judged on the crystal at 1,000 points a cycle | xi_peak_mv, xi_rate_share, f_err_ppm and duty_pct (the last two only while sustained), model_f_err_ppm, model_f_diff_ppm |
-| benches/regulation.py | one closed-loop run at 100 points a cycle from the model's settled state at the bench's corner and netlist, with the detector balanced from a rest run, 600 cycles to settle and 300 judged | xi_peak_mv (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv, vds_crest_mv, model_startup_ms, model_ring_pct, model_err_pct |
+| benches/regulation.py | one fit, then a closed-loop run for each crystal (60 Ω and 15 Ω) at 50 points a cycle from the model's settled state at the bench's corner and netlist, with the detector balanced from a rest run, 600 cycles to settle and 300 judged; the model with its margin screen beside them | xi_peak_mv and xi_peak_mv_15 (only when flat and balanced), idd_ma, vctrl_v, ota_balance_mv, vds_crest_mv and the same with _15, model_startup_ms, model_ring_pct, model_least_current_ua, margin_good_clk_good, margin_weak_clk_good, margin_threshold_ohm, model_err_pct |
 | model/fit.py (inside the model, regulation and clock benches) | block runs: the core's Rn and load on a grid of currents and amplitudes from in-phase transient runs with the detector and buffer on XI, XI's mean against amplitude, the mirror's current against VCTRL in both modes, the detector's transfer and its steps both ways, the OTA's gm, range, zero-current level and loop impedance, the buffer's smallest squared amplitude | model parameters (params.json in the run folder) |
-| benches/model_bench.py (bench model) | the model in Verilator from the thermal level: 10 ms with 60 Ω and 15 Ω crystals, a step of R1 after the start, the self-test in the loop, the margin screen with TM high for dies of 110 Ω and 50 Ω test-mode Rn and a search for its threshold | model_startup_ms, model_ring_pct, model_least_current_ua, margin_good_clk_good, margin_weak_clk_good, margin_threshold_ohm |
-| selftest run (inside the regulation bench) | the transistor loop from the same state, 560 cycles at 50 points a cycle, with the self-test RTL on CLK through d_cosim and ref_clk at 8 MHz (band scaled to 207 to 209 counts) | selftest_clk_good |
-| regulation_15 (the same script) | a 15 Ω crystal | as regulation |
+| benches/model_bench.py (bench model, slow_hot only) | the model in Verilator from the thermal level: 10 ms with 60 Ω and 15 Ω crystals, a step of R1 after the start, the self-test in the loop; the regulation bench runs the same model, with the margin screen (TM high, dies of 110 Ω and 50 Ω test-mode Rn and a search for the threshold) | model_startup_ms, model_ring_pct, model_least_current_ua |
+| selftest run (inside the regulation bench) | the 60 Ω loop from the same state, 560 cycles at 50 points a cycle, with the self-test RTL on CLK through d_cosim and ref_clk at 8 MHz (band scaled to 207 to 209 counts) | selftest_clk_good |
 | benches/dead_crystal.sp | a 600 Ω crystal with XI seeded at about 5 mV, 100 µs | clk_edges |
 | benches/powerup.sp | 10 µs supply ramp, motional arm damped to 2 kΩ | settle_us |
 | benches/startup.sp (make startup, outside CI) | the whole macro from a 2.5 mV seed at 60 points a cycle for 0.75 ms, tt and slow_hot; results against the model in doc/startup.rst | t_target_us, peak_mv, settled_mv, overshoot_pct, growth_tau_us |
@@ -216,7 +215,7 @@ own time constant, and clk_good stays high for milliseconds.
 | logic/selftest.py | tb_selftest (17 cases on behavioural clocks), tb_model_clock (the model's clock from rest, good and weak die) and the reset test, in Icarus | failures, unknown_outputs |
 | flow/flow.py | the stock OpenROAD flow on sky130hd with slow and fast corners, then OpenSTA on the routed netlist and SPEF at slow and fast Liberty with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 | benches/noise.sp | .noise at the start-up operating point, an estimate, XI and the buffer's input-referred noise | pn_floor_dbc, xi_floor_dbc, buffer_floor_dbc |
-| benches/clock_tm.sp | test mode at the self-limited level | tm_missing_pulses, tm_xi_rate_share |
+| benches/clock_tm.sp | test mode at the self-limited level, 300 cycles to settle and 300 judged at 100 points a cycle | tm_missing_pulses, tm_xi_rate_share |
 | benches/buffer_duty.sp | the buffer alone at 400 mV, for mismatch samples | duty_pct |
 | benches/detector.sp | the detector alone: DC output against amplitude, loop margins at rest | a_set_mv, bias_pm_deg, diode_pm_deg |
 | benches/detector_set.sp | the detector alone at 300 mV to 600 mV only, for mismatch samples | a_set_mv |
