@@ -75,7 +75,7 @@ def circuit(header, netlist, vdd, r1, motional):
 {top_level()}
 .include "{ROOT / 'benches/crystal.spice'}"
 
-* klu matrix solver, 10 % to 25 % faster than the default on the whole macro
+* klu matrix solver, 8 % to 25 % faster than the default on the whole macro
 .options num_threads=1 klu
 
 vdd vdd 0 {vdd}
@@ -283,14 +283,23 @@ def model_start(folder, header, netlist, vdd, temp, corner, crystals, margin=Fal
     return params, out, runs
 
 
+def rest_point(folder, header, netlist, vdd):
+    """The detector's preset at balance, from the operating point without oscillation.
+
+    C1 blocks the motional arm at dc, so one rest run serves every crystal.
+    """
+    (folder / "rest.sp").write_text(rest_deck(header, netlist, vdd, R1))
+    ngspice(folder, "rest")
+    return detector_preset((folder / "rest.log").read_text())
+
+
 def settled_start(folder, header, netlist, vdd, r1, params, runs, hold=None, settle=None, amplitude_share=1.0,
-                  rest="rest"):
+                  detector=None):
     """The preset state and the initial conditions of a run, with the detector balanced from a rest run."""
     state = preset(model.settled_state(params, runs[r1], amplitude_share), hold, settle)
-    (folder / f"{rest}.sp").write_text(rest_deck(header, netlist, vdd, r1))
-    ngspice(folder, rest)
-    initial = {"v(xdut.vctrl)": state["hold"], HOLD_NODE: state["hold"], **state["means"],
-               **detector_preset((folder / f"{rest}.log").read_text())}
+    if detector is None:
+        detector = rest_point(folder, header, netlist, vdd)
+    initial = {"v(xdut.vctrl)": state["hold"], HOLD_NODE: state["hold"], **state["means"], **detector}
     print(f"preset from the model: XI {1e3 * state['amplitude']:.1f} mV, hold node {state['hold']:.4f} V, "
           f"motional current {1e3 * state['motional']:.4f} mA, XI, ILS and XO means "
           + ", ".join(f"{value:.4f}" for value in state["means"].values()) + " V")
@@ -316,11 +325,12 @@ def main(argv=None):
                                                     options.margin)
 
     # one loop a crystal from the model's settled state, and the self-test beside the first
+    detector = rest_point(folder, header, netlist, vdd)
     decks = {}
     for r1 in options.r1:
         tag = suffix(r1, first)
         state, initial = settled_start(folder, header, netlist, vdd, r1, params, model_runs, options.hold,
-                                       options.settle, rest=f"rest{tag}")
+                                       options.settle, detector=detector)
         print(f"{r1:g} ohm: {state['settle']} cycles to settle")
         decks[f"regulation{tag}"] = loop_deck(header, netlist, vdd, folder / f"regulation{tag}.txt", r1,
                                               state["settle"], options.points, state["motional"], initial)

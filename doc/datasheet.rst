@@ -117,11 +117,10 @@ The corners are tt (1.8 V, 27 °C), slow_hot (ss, 1.62 V, 85 °C, high R and C),
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of ``.ci/run`` on a clean clone of commit 1cf21b7. The
+Every figure below comes from the CI run of ``.ci/run`` on a clean clone of commit dac726e. The
 source column says whether a figure comes from the extracted layout (core, mirror and detector
-extracted with capacitance, OTA and buffer as schematics) or the model. The self-test bench's
-figures of that run are missing, because its model-clock testbench did not compile in Icarus; on
-commit 95834c0 the bench reports 0 failed checks and 0 outputs unknown after reset.
+extracted with capacitance, OTA and buffer as schematics) or the model. In the same run the
+self-test bench reported 0 failed checks and 0 outputs unknown after reset.
 
 .. list-table::
    :header-rows: 1
@@ -171,17 +170,17 @@ commit 95834c0 the bench reports 0 failed checks and 0 outputs unknown after res
      - extracted
    * - Regulated XI peak, 60 Ω crystal (mV)
      - 300 to 600
-     - 430.7
-     - 415.6
-     - 412.7
-     - 455.9
+     - 430.5
+     - 415.4
+     - 412.4
+     - 455.6
      - extracted
    * - Regulated XI peak, 15 Ω crystal (mV)
      - 300 to 600
-     - 431.9
-     - 416.9
-     - 413.7
-     - 456.9
+     - 431.8
+     - 416.7
+     - 413.5
+     - 456.6
      - extracted
    * - VCTRL in regulation, 60 Ω / 15 Ω (V)
      -
@@ -248,10 +247,10 @@ commit 95834c0 the bench reports 0 failed checks and 0 outputs unknown after res
      - model
    * - Regulated XI peak, model (mV) and its difference from the transistors (%)
      - ≤ 10 %
-     - 430.2, 0.11
-     - 414.9, 0.15
-     - 412.7, 0.01
-     - 455.3, 0.14
+     - 430.2, 0.06
+     - 414.9, 0.11
+     - 412.7, 0.06
+     - 455.3, 0.07
      - model
    * - Clock frequency error, model (ppm) and its difference from the transistors (ppm)
      - ± 10

@@ -119,11 +119,12 @@ Findings of the first review
    * - D12
      - minor
      - A regulation search of several serial runs a corner would take too long for CI.
-     - One closed-loop run a corner at 200 points a cycle, with XI, VCTRL and the hold node preset.
+     - One closed-loop run a crystal and corner, with XI, VCTRL and the hold node preset, at
+       50 points a cycle.
      - CI time printed by .ci/run: 8 min 40 s on 8 cores on the first landing, from a fresh clone
-       with an empty HOME. With the extracted blocks, the 15 Ω bench and the model the time grew;
-       see L7. The model fault sits on the startup row, so it reruns one regulation bench, at
-       slow_hot: the three planted faults took 300 s together in the CI run of commit f6acb08.
+       with an empty HOME. With the extracted blocks, the 15 Ω loop and the model the time grew;
+       see L7. The model fault sits on the model bench's start-up row at slow_hot, one fit and
+       model run.
    * - D13
      - minor
      - MIM plates wider than 40 µm in both directions break rule capm.6.
@@ -380,7 +381,10 @@ the CI run.
        commit f6acb08, both while ``make startup`` held two of the 8 cores; in the latter the spec
        check took 1,365 s (each regulation bench about 10.5 minutes under that load) and the three
        planted faults 308 s together, led by the model fault's regulation run at slow_hot. Under the
-       30-minute limit; the 20-minute aim is missed.
+       30-minute limit; the 20-minute aim is missed. Later work made CI longer (298 minutes of
+       CPU at commit 399c0a7); the CI run of commit dac726e, with one fit a corner for both loops,
+       took 36 min 42 s and 229 minutes of CPU on 8 cores (doc/failures/ci_cpu_time.rst). The
+       30-minute aim and the 180-minute CPU budget are missed and listed in signoff/pending.
 
 Mismatch
 --------

@@ -32,15 +32,11 @@ their difference onto C_int and can only steal current from the core branch.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 1cf21b7 with an
-empty HOME (`signoff run signoff/xo26.toml` and the block configurations), on the extracted core,
-mirror and detector and the OTA and buffer schematics, unless marked as the model's. That run
-ended SIGNOFF PASS on xo_core, xo_mirror and xo_detector and SIGNOFF FAIL on xo26 for one reason
-only: the self-test's model-clock testbench did not compile in Icarus (the model had gained a port
-and a form of `$fscanf` that Icarus refuses), so logic_bench and logic_reset had no value and the
-planted fault selftest_wraps could not be judged. Every other row of xo26 was met. The fix is in
-commit 95834c0, whose self-test bench reports 0 failures and 0 unknown outputs (logic/selftest.py
-run alone), and 2 failures on a copy with the planted counter wrap.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit dac726e with an
+empty HOME on 8 cores (`signoff run signoff/xo26.toml` and the block configurations), on the
+extracted core, mirror and detector and the OTA and buffer schematics, unless marked as the
+model's. That run ended SIGNOFF PASS on xo26, xo_core, xo_mirror and xo_detector, with the three
+planted faults of xo26 caught, in 36 min 42 s and 229 minutes of CPU.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -49,33 +45,31 @@ run alone), and 2 failures on a copy with the planted counter wrap.
 | negr_test: test mode (Ω) | 90 to 270 | 174.5 | 133.7 | 175.2 | 230.0 |
 | main_tt, main: clock frequency error (ppm) | ± 50 | +6.6 | −5.2 | −4.1 | +22.3 |
 | duty: buffered clock (%) | 45 to 55 | 50.3 | 51.1 | 50.9 | 49.9 |
-| amplitude: regulated XI peak (mV) | 300 to 600 | 430.7 | 415.6 | 412.7 | 455.9 |
+| amplitude: regulated XI peak (mV) | 300 to 600 | 430.5 | 415.4 | 412.4 | 455.6 |
 | idd: supply current, regulated (mA) | ≤ 0.6 at tt | 0.304 | | | |
 | bias_startup: settling after the supply ramp (µs) | ≤ 200 | 12.0 | 15.6 | 16.6 | 9.2 |
 | pn_floor: phase-noise floor at 1 MHz, estimate from .noise, XI and buffer (dBc/Hz) | ≤ −150, stretch | −155.4 | −154.4 | −157.2 | −156.6 |
 | startup: start-up to clk_good from the thermal level (ms, model) | ≤ 3 at slow_hot | 0.65 | 0.80 | 0.73 | 0.58 |
 | loop_ring: worst ratio of successive envelope extremes, 15 Ω and 60 Ω (%, model) | ≤ 2 | 0 | 0 | 0 | 0 |
-| model_agree: model against transistor amplitude (%) | ≤ 10 | 0.11 | 0.15 | 0.01 | 0.14 |
+| model_agree: model against transistor amplitude (%) | ≤ 10 | 0.06 | 0.11 | 0.06 | 0.07 |
 | flow_drc, flow_setup, flow_hold: routing violations, worst setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 6.42, 0.099 | | | |
 
-The start-up times at tt, slow_cold and fast_cold come from the model bench, which runs the same
-model; the regulation bench prints the row's figure at slow_hot only. loop_ring now reads the worst
-ratio of successive extremes of the envelope's deviation from its settled level after the start
-and after a step of R1, so a loop that rings fails it, where the earlier reading of the last 2 ms
-did not (design review, R8).
+The regulation bench prints the model's start-up time at every corner; the row judges it at
+slow_hot. loop_ring reads the worst ratio of successive extremes of the envelope's deviation from
+its settled level after the start and after a step of R1, so a loop that rings fails it, where the
+earlier reading of the last 2 ms did not (design review, R8).
 
 Rows of the project's own configuration, from the same CI run:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| regulation_15: XI peak with a 15 Ω crystal, flat and balanced (mV) | 300 to 600 | 431.9 | 416.9 | 413.7 | 456.9 |
+| regulation_15: XI peak with a 15 Ω crystal, flat and balanced (mV) | 300 to 600 | 431.8 | 416.7 | 413.5 | 456.6 |
 | selftest_transistor: clk_good at the end of the co-simulated transistor run | 1 | 1 | 1 | 1 | 1 |
 | model_startup: start-up to clk_good (ms, model bench) | ≤ 3 at slow_hot | | 0.80 | | |
-| model_ring: as loop_ring, on the model bench (%) | ≤ 2 | 0 | 0 | 0 | 0 |
 | model_current: least core current after start-up (µA, model) | ≥ 15 | 25.6 | 25.1 | 22.7 | 26.2 |
 | model_frequency: model's f_err less the transistors' (ppm) | ± 10 | +0.17 | −0.78 | −1.38 | −1.60 |
 | margin_good, margin_weak: clk_good 10 ms after a start with TM high, 110 Ω and 50 Ω dies (model) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| tm_clock, tm_level: test-mode XI cycles without a full CLK pulse, envelope rate at the preset | 0, ≥ 0 | 0, 0.162 | 0, 0.049 | 0, 0.070 | 0, 0.270 |
+| tm_clock, tm_level: test-mode XI cycles without a full CLK pulse, envelope rate at the preset | 0, ≥ 0 | 0, 0.160 | 0, 0.049 | 0, 0.070 | 0, 0.270 |
 | dead_clock: CLK edges from a 600 Ω crystal seeded at 5 mV, 100 µs | 0 | 0 | 0 | 0 | 0 |
 | core_floor: core current with the steal device driven from the supply (µA, mirror bench) | 15 to 40 | 25.6 | 24.9 | 22.7 | 26.2 |
 | negr_test_mc: 30 samples (Ω) | 90 to 270 | | 129.4 to 137.7 | | 222.9 to 238.5 |
@@ -85,7 +79,7 @@ Rows of the project's own configuration, from the same CI run:
 The regulated VCTRL is 0.717 V, 0.694 V, 0.758 V and 0.744 V with a 60 Ω crystal and 0.824 V,
 0.830 V, 0.878 V and 0.825 V with a 15 Ω one (tt, slow_hot, slow_cold, fast_cold). The model's
 frequency error is +6.8, −6.0, −5.5 and +20.7 ppm against the transistors' above. The margin
-screen passes a die above 82.3 Ω to 83.3 Ω of test-mode Rn (model bench, ± 0.5 Ω); the threshold
+screen passes a die above 82.3 Ω to 83.3 Ω of test-mode Rn (regulation bench, ± 0.5 Ω); the threshold
 moves by 2.8 Ω to 11.3 Ω when the buffer's smallest squared amplitude doubles (fitted at 42.7 mV
 to 46.9 mV) and by −3.8 Ω to −4.7 Ω for a start ten times above the thermal level.
 
@@ -123,10 +117,11 @@ schematics, and a regulation run takes about twice as long on them.
     make plots    # the datasheet's curves from the last sign-off run and make startup
 
 `make run CORNER=slow_hot` runs another corner; it draws the blocks first, so it works in a fresh
-clone. The regulation bench fits the model at its own corner and netlist, presets the loop at the
-model's settled state and settles 600 cycles before its 300 judged ones, on the extracted blocks,
-on the schematic and at any corner alike. With the self-test run beside it, it takes about
-12 minutes of CPU at one corner, the clock bench about 5.
+clone. The regulation bench fits the model at its own corner and netlist, presets the loops of a
+60 Ω and a 15 Ω crystal at the model's settled states and settles 600 cycles before its 300 judged
+ones, on the extracted blocks, on the schematic and at any corner alike, with the self-test run
+beside them. `make run` at tt took 14 min 23 s and 30 minutes of CPU in a fresh clone of commit
+dac726e with an empty HOME, the layouts and both benches included.
 `make gmid` regenerates the committed gm/Id tables and their chart, doc/gmid.png.
 
 The project needs ngspice 45 (with its Icarus bridge for d_cosim), the sky130A PDK under
